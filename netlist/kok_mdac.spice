@@ -51,8 +51,8 @@ XCY yd vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XMPR kr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMPRC vfvf vcp kr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMRC vfvf vfvf xr vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* sets VX: 0.2 uA/um puts it near 0.55 V at tt
-XMRA xr xr vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* sets VX at the memory cells' level: the density of their cascode amplifier, 0.125 uA/um
+XMRA xr xr vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=18.6 as=18.6 pd=130 ps=130
 
 * digit latch
 xlathi dhi load vss vss vdd vdd qhi sky130_fd_sc_hd__dlxtp_1

@@ -7,8 +7,8 @@
 xbias vdd vss iref ib_mema ib_memb ib_cmp ib_mdac kok_bias
 
 * memory cells
-xmema vdd vss a_p a_n b_n b_p dump cpa_p cpa_n ib_mema s_a sb_a drv_a drvb_a kok_mem
-xmemb vdd vss b_p b_n a_n a_p dump cpb_p cpb_n ib_memb s_b sb_b drv_b drvb_b kok_mem
+xmema vdd vss a_p a_n b_n b_p cpa_p cpa_n ib_mema s_a sb_a drv_a drvb_a kok_mem
+xmemb vdd vss b_p b_n a_n a_p cpb_p cpb_n ib_memb s_b sb_b drv_b drvb_b kok_mem
 
 * comparator pair
 xcmp vdd vss cpa_p cpa_n cpb_p cpb_n ib_cmp csel cselb clr strobe dhi dlo kok_cmp

@@ -80,9 +80,11 @@ module kokiva_seq #(
     assign digit_minus = !qhi && !qlo;
 
     // digit sum, most significant digit first
+    // The counter leaves reset in the last cycle, so no code is given until a frame has started.
     logic signed [SumWidth-1:0] sum;
     logic                       last_minus;
     logic signed [SumWidth-1:0] total;
+    logic                       started;
 
     assign total = last_minus ? sum + Midscale - 1 : sum + Midscale;
 
@@ -90,18 +92,20 @@ module kokiva_seq #(
         if (!reset_n) begin
             sum        <= '0;
             last_minus <= 1'b0;
+            started    <= 1'b0;
             code       <= '0;
             valid      <= 1'b0;
         end else begin
             valid <= 1'b0;
 
             if (cycle == 0) begin
-                sum <= '0;
+                sum     <= '0;
+                started <= 1'b1;
             end else if (cycle < CountWidth'(BITS)) begin
                 sum <= 2 * sum + (digit_plus ? 1 : 0) - (digit_minus ? 1 : 0);
             end else if (cycle == CountWidth'(BITS)) begin
                 last_minus <= digit_minus;
-            end else if (cycle == CountWidth'(BITS + 1)) begin
+            end else if (cycle == CountWidth'(BITS + 1) && started) begin
                 if (total < 0)              code <= '0;
                 else if (total > Fullscale) code <= '1;
                 else                        code <= total[BITS-1:0];

@@ -1,0 +1,36 @@
+# Kokiva build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl gmid check test signoff convert clean
+
+all: rtl
+
+rtl:
+	$(MAKE) -C rtl
+
+gmid:
+	$(PYTHON) tools/gmid.py --out doc/gmid
+
+check:
+	$(PYTHON) -m pytest -q
+
+# the project's test command: own tests, then the whole sign-off on every configuration
+test: all check
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+signoff: all
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# one conversion run at typical: sixteen inputs and their codes
+convert: all
+	$(SIGNOFF) sim signoff/kokiva.toml conv --corner tt
+
+clean:
+	rm -rf build
