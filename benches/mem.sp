@@ -6,12 +6,13 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * cells, outputs crossed (A.outp into B.inn) through ammeters
-xa vdd vss a_p a_n ao_p ao_n cpa_p cpa_n iba s_a sb_a drv_a drvb_a kok_mem
+xa vdda vss a_p a_n ao_p ao_n cpa_p cpa_n iba s_a sb_a drv_a drvb_a kok_mem
 xb vdd vss b_p b_n bo_p bo_n cpb_p cpb_n ibb s_b sb_b drv_b drvb_b kok_mem
 vap b_n ao_p 0
 van b_p ao_n 0
 vbp a_n bo_p 0
 vbn a_p bo_n 0
+vdda vdd vdda 0
 
 * estimated wire loads
 cwap a_p vss 20f
@@ -33,8 +34,10 @@ ribb ibb vss 20meg
 * Four 25 kOhm legs from a diode-connected NMOS, as the comparator terminates the copies.
 ioff vdd voff 40u
 xnoff voff voff vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlap voff cpa_p vss sky130_fd_pr__res_high_po_0p35 l=24
-xlan voff cpa_n vss sky130_fd_pr__res_high_po_0p35 l=24
+vlap voff lap 0
+vlan voff lan 0
+xlap lap cpa_p vss sky130_fd_pr__res_high_po_0p35 l=24
+xlan lan cpa_n vss sky130_fd_pr__res_high_po_0p35 l=24
 xlbp voff cpb_p vss sky130_fd_pr__res_high_po_0p35 l=24
 xlbn voff cpb_n vss sky130_fd_pr__res_high_po_0p35 l=24
 
@@ -119,40 +122,66 @@ xthr thr_g thr_g thr_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.5
 
 .control
 set num_threads=1
-save i(vap) i(van) v(s_a) v(xa.gp) v(thr_g) v(thr_s)
+save i(vap) i(van) i(vlap) i(vlan) i(vdda) v(s_a) v(xa.gp) v(thr_g) v(thr_s)
 tran 0.5n 8u 0 1n
 
 * held output of A in the last 25 ns of its hold, frames 2 to 19
+* The held output is the differential part (I(outp) - I(outn))/2 against 2x, since the next cell's
+* CMFB takes out the common part. The common part is printed on its own as held_cm_na.
 let xs = (vector(18) - 8) * 2u
 let xs[17] = 16u
 let worst = 0
+let worst_cm = 0
+let worst_copy_cm = 0
 let outp = vector(18)
 let outn = vector(18)
+let copyp = vector(18)
+let copyn = vector(18)
 let k = 0
 while k < 18
   let t1 = 400n * (k + 2) + 370n
   let t2 = t1 + 25n
   meas tran heldp avg i(vap) from=$&t1 to=$&t2
   meas tran heldn avg i(van) from=$&t1 to=$&t2
+  meas tran legp avg i(vlap) from=$&t1 to=$&t2
+  meas tran legn avg i(vlan) from=$&t1 to=$&t2
   let outp[k] = heldp
   let outn[k] = heldn
-  let errp = abs(heldp - 2 * xs[k])
-  let errn = abs(heldn + 2 * xs[k])
-  if errp > worst
-    let worst = errp
+  let copyp[k] = legp
+  let copyn[k] = legn
+  let err = abs((heldp - heldn) / 2 - 2 * xs[k])
+  let cm = abs((heldp + heldn) / 2)
+  let copy_cm = abs((legp + legn) / 2)
+  if err > worst
+    let worst = err
   end
-  if errn > worst
-    let worst = errn
+  if cm > worst_cm
+    let worst_cm = cm
+  end
+  if copy_cm > worst_copy_cm
+    let worst_copy_cm = copy_cm
   end
   let k = k + 1
 end
 let held_err_na = worst * 1e9
+let held_cm_na = worst_cm * 1e9
+let copy_cm_ua = worst_copy_cm * 1e6
 echo "held_err_na = $&held_err_na"
+echo "held_cm_na = $&held_cm_na"
+echo "copy_cm_ua = $&copy_cm_ua"
 
-* copy gain from the two ends of full scale
+* copy gains from the two ends of full scale
 let gain = (outp[16] - outp[0] - outn[16] + outn[0]) / (8 * 16u)
 let gain_err_pct = (gain - 1) * 100
 echo "gain_err_pct = $&gain_err_pct"
+let copy_gain = (copyp[16] - copyp[0] - copyn[16] + copyn[0]) / (4 * 16u)
+let copy_gain_err_pct = (copy_gain - 1) * 100
+echo "copy_gain_err_pct = $&copy_gain_err_pct"
+
+* supply current of A over the second frame (x = 0, one sample and one hold)
+meas tran supply avg i(vdda) from=0.4u to=0.8u
+let cell_current_ua = supply * 1e6
+echo "cell_current_ua = $&cell_current_ua"
 
 * switch overdrive in the 52 uA case, at the end of A's sample
 meas tran vs avg v(s_a) from=7.78u to=7.79u

@@ -65,22 +65,28 @@ iicasp vss xa.dap dc 0 ac 0
 iicasn vss xa.dan dc 0 ac 0
 iidump vss xa.ydm dc 0 ac 0
 iicmfb vss xa.cmg dc 0 ac 0
+iiqdp vss xa.gdpm dc 0 ac 0
+iiqdn vss xa.gdnm dc 0 ac 0
+iiqop vss xa.gopm dc 0 ac 0
+iiqon vss xa.gonm dc 0 ac 0
+iiqcp vss xa.gcpm dc 0 ac 0
+iiqcn vss xa.gcnm dc 0 ac 0
 
 .control
 set num_threads=1
 op
 let supply = v(vdd)
 set vsupply = "$&supply"
-set loops = ( fvfp fvfn casp casn dump cmfb )
-set returns = ( yp yn dp dn yd cm )
-set forwards = ( ymp ymn dap dan ydm cmg )
+set loops = ( cmfb fvfp fvfn casp casn dump qdp qdn qop qon qcp qcn )
+set returns = ( cm yp yn dp dn yd gdp gdn gop gon gcp gcn )
+set forwards = ( cmg ymp ymn dap dan ydm gdpm gdnm gopm gonm gcpm gcnm )
 set regulation = ( )
 set cmfb = ( )
 
 * Middlebrook's double injection: Tv = -v(r)/v(f) from the series probe, Ti from the shunt current into f,
 * and T = (Tv Ti - 1) / (Tv + Ti + 2)
 foreach state sample hold
-  foreach k 1 2 3 4 5 6
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12
     set loop = $loops[$k]
     set r = $returns[$k]
     set f = $forwards[$k]
@@ -100,15 +106,23 @@ foreach state sample hold
     let t = (tv * ti - 1) / (tv + ti + 2)
     let tmag = mag(t)
     let tphase = cph(t) * 180 / pi
-    meas ac fc when tmag=1 fall=last
-    meas ac phc find tphase at=$&fc
-    let pm = 180 + phc - 360 * ceil(phc / 360)
     let dc_gain_db = db(tmag[0])
-    echo "loop $loop, $state: dc gain $&dc_gain_db dB, crossover $&fc Hz, margin $&pm deg"
-    if $k eq 6
-      set cmfb = ( $cmfb $&pm )
+    let peak = vecmax(tmag)
+
+    * A copy cascode whose amplifier sits at its rail (ss, copy node high) has no crossover
+    * and cannot ring, so it is reported and left out of the margins.
+    if peak > 1
+      meas ac fc when tmag=1 fall=last
+      meas ac phc find tphase at=$&fc
+      let pm = 180 + phc - 360 * ceil(phc / 360)
+      echo "loop $loop, $state: dc gain $&dc_gain_db dB, crossover $&fc Hz, margin $&pm deg"
+      if $k eq 1
+        set cmfb = ( $cmfb $&pm )
+      else
+        set regulation = ( $regulation $&pm )
+      end
     else
-      set regulation = ( $regulation $&pm )
+      echo "loop $loop, $state: dc gain $&dc_gain_db dB, no crossover"
     end
   end
 

@@ -14,11 +14,11 @@ cw_clkseq clkseq vss 5f   $ wire estimate
 
 * register clock, 2 ns
 * The RC delays track each other over corners, so the order of the short edges holds where gate delays would not.
-xr2 ck_line2 n2 vss sky130_fd_pr__res_high_po_0p35 l=14   $ 13 kOhm, tau 1.3 ns with c2, well above the buffer's output resistance
+xr2 ck_line2 n2 vss sky130_fd_pr__res_high_po_0p35 l=14   $ 13 kOhm, tau 1.3 ns with c2, far above the buffer's output resistance
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF
 xi2a n2 vss vss vdd vdd ck2_n sky130_fd_sc_hd__inv_1   $ squares the RC edge
 xi2b ck2_n vss vss vdd vdd ck2 sky130_fd_sc_hd__inv_2   $ window gates and register buffer
-xi2c ck2 vss vss vdd vdd ckreg sky130_fd_sc_hd__clkbuf_2   $ six flops; holds the registers 0.3 ns behind the window edge
+xi2c ck2 vss vss vdd vdd ckreg sky130_fd_sc_hd__clkbuf_2   $ six flops, and keeps them behind the window edge
 cw_ck2 ck2 vss 3f   $ wire estimate
 cw_ckreg ckreg vss 8f   $ wire estimate
 
@@ -43,7 +43,7 @@ cw_phase_a_q phase_a_q vss 4f   $ wire estimate
 cw_phase_b_q phase_b_q vss 4f   $ wire estimate
 
 * sampling switches, cell A
-* sb takes one extra light inverter, so its driver is the stronger one to keep the edges within 0.3 ns.
+* sb lags s by one light inverter, 0.17 ns at ss.
 xsa phase_a_q blank_n vss vss vdd vdd sa_n sky130_fd_sc_hd__nand2_2   $ drives both output stages
 xsa1 sa_n vss vss vdd vdd s_a sky130_fd_sc_hd__inv_4   $ 50 fF switch gates, under 0.2 ns edges
 xsa2 sa_n vss vss vdd vdd sa_p sky130_fd_sc_hd__inv_2   $ lightly loaded polarity stage
@@ -63,7 +63,7 @@ cw_sb_b sb_b vss 5f   $ wire estimate
 xda1 phase_b_q vss vss vdd vdd drva_n sky130_fd_sc_hd__inv_1
 xda2 drva_n vss vss vdd vdd drv_a sky130_fd_sc_hd__inv_2   $ steering switch gates
 xda3 phase_b_q vss vss vdd vdd drvb_a sky130_fd_sc_hd__inv_2   $ steering switch gates
-xdb0 in_sel_q phase_a_q vss vss vdd vdd drive_b sky130_fd_sc_hd__and2b_1   $ B has nothing to give in the input cycle
+xdb0 in_sel_q phase_a_q vss vss vdd vdd drive_b sky130_fd_sc_hd__and2b_1   $ B drives A only while A samples a residue
 xdb1 drive_b vss vss vdd vdd drvb_b sky130_fd_sc_hd__inv_2   $ steering switch gates
 xdb2 drvb_b vss vss vdd vdd drv_b sky130_fd_sc_hd__inv_2   $ steering switch gates
 cw_drv_a drv_a vss 5f   $ wire estimate
@@ -86,8 +86,8 @@ cw_csel csel vss 5f   $ wire estimate
 cw_cselb cselb vss 5f   $ wire estimate
 
 * strobe delay, 30 ns
-* The squaring inverter follows a 48 ns slope and leaves an edge of several ns, so two more stages
-* sharpen it before clr and strobe are split; otherwise their order flips at ff.
+* The squaring inverter follows a 48 ns slope and leaves an edge of several ns. Two more stages
+* sharpen it before clr and strobe are split, because their order flipped at ff without them.
 xrd1 ck_long nd1 vss sky130_fd_pr__res_high_po_0p35 l=258   $ 240 kOhm, tau 48 ns with cd1
 xcd1 nd1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF
 xid1a nd1 vss vss vdd vdd d1_slow sky130_fd_sc_hd__inv_1   $ smallest, so the least crowbar current on the slow edge

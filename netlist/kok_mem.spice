@@ -5,23 +5,29 @@
 * The vbrk_* sources are 0 V loop-break probes for the stab testbench.
 
 * local bias
-* The 8 uA line is taken into a wide-swing PMOS diode. The resistor drop (0.37 V) sets the cascode gate, which is the pin itself.
-XPB1 nb1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ unit source, 8 uA at gm/ID 9
-XPB2 vbp ibias nb1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ unit cascode
-XRB vbp ibias vss sky130_fd_pr__res_high_po_0p35 l=48 $ 46 kOhm, 0.37 V at 8 uA
+* The line is taken straight into the unit diode, so the pin sits at vdd - Vsg.
+XPB1 nb1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ unit source, 8 uA at gm/ID 8
+XPB2 ibias vcp nb1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ unit cascode
+
+* PMOS cascode gate
+* XLF is left without a cascode so that the bias cannot rest with vcp at vdd.
+XLF nl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
+XLN nl nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS bias for the sinks below
+XLS vcp nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLD vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/9 of the cascode density, unit Vsd 0.31 to 0.38 V over corners
 
 * VX replica and the cascode gate vfvf
-XVF1 vf1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
-XVF2 vfvf ibias vf1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XVF1 vf1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
+XVF2 vfvf vcp vf1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XVFT vfvf vfvf vfw vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ drops the replica cascode to the Vds of the input cascode
 XVFC vfw vfvf vxr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the input cascode
 XVFA vxr vxr vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ copy of the cascode amplifier
 
 * local dump
-XDJ1 dj vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 8 uA
-XDJ2 dump ibias dj vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XDB1 db vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ 16 uA, cascode gm against the load of both outputs
-XDB2 yd ibias db vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XDJ1 dj ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 8 uA
+XDJ2 dump vcp dj vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XDB1 db ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ 16 uA, cascode gm against the load of both outputs
+XDB2 yd vcp db vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 vbrk_dump yd ydm 0
 XDM dump ydm vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ half the input diode, 16 uA
 XDC yd vfvf dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ same as the input cascode
@@ -29,19 +35,21 @@ XDC yd vfvf dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=
 * common-mode feedback
 XCSP cm yp vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/8 sense copy
 XCSN cm yn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/8 sense copy
-XCR1 cr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ reference, 8 uA
-XCR2 cm ibias cr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XCR1 cr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ reference, 8 uA
+XCR2 cm vcp cr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 vbrk_cmfb cm cmg 0
 XCN va cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=18.6 as=18.6 pd=130 ps=130 $ 8 uA at the density of the cascode amplifier, so cm sits at VX
 XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XCAP inp va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ adjusted part of J, 8 uA
-XCAN inn va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ adjusted part of J, 8 uA
+XCAP cap va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ adjusted part of J, 8 uA
+XCBP inp vcp cap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ keeps the input node from loading the CMFB output
+XCAN can va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ adjusted part of J, 8 uA
+XCBN inn vcp can vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ keeps the input node from loading the CMFB output
 
 * side p: input FVF
-XJP1 jp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fixed part of J, 8 uA
-XJP2 inp ibias jp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XBP1 bp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ Ib 16 uA, sets gm of the cascode
-XBP2 yp ibias bp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XJP1 jp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fixed part of J, 8 uA
+XJP2 inp vcp jp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XBP1 bp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ Ib 16 uA, sets gm of the cascode
+XBP2 yp vcp bp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 vbrk_fvfp yp ymp 0
 XM1P inp ymp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 32 uA at gm/ID 18, gate 0.73 V at 52 uA ss cold
 XMCP yp vfvf inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ weak inversion at 16 uA for Vds headroom
@@ -52,36 +60,51 @@ XDUP gp sb gp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XCMP gp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ memory capacitance, about 1.3 pF
 XM3P op gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ matches the input diode
 XM10P dp gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ cross copy
-XM11P ep gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ comparator copy, 40 um2 for threshold mismatch
 
 * side p: regulated cascode of the cross copy
 vbrk_casp dp dap 0
 XAP kp dap vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 2 uA, Vgs equals VX
-XALP1 alp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
-XALP2 kp ibias alp vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XALP1 alp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
+XALP2 kp vcp alp vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKP qp kp dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ low Vgs keeps the amplifier load in saturation
 XCKP kp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
-XKEP cpp kp ep vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ same gate as the cross cascode, holds the copy drain at VX
 
-* side p: cross mirror into the other output
-XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 13, low Vdsat under the wide-swing cascode
-XQDP2 qp ibias qsp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ unit density, L=2 for low DIBL across the 0.7 V Vsd step
+* side p: comparator copy, half of the memory current
+XM11P ep gp mp vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ two memory-sized devices in series, 16 uA from 80 um2
+XM12P mp gp vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=9 ad=13.1 as=13.1 pd=95.2 ps=95.2 $ one finger more, trims the copy common mode
+XKEP cpp kp ep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of the cross cascode, holds the copy drain at VX
+
+* side p: cross mirror into the other output and the other copy
+* Each main has its drain held by a PMOS amplifier at 0.5 uA, so the three mains see one Vsd
+* even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
+XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 10, L=2 for low DIBL
+vbrk_qdp gdp gdpm 0
+XQDP2 qp gdpm qsp qsp sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393 $ own well tied to its source and low density, so its gate stays above vss at ss -40 C
+XADP gdp qsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, its Vsg sets the main Vsd
+XBDP gdp nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
+XCGDP gdp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XQOP1 qop qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-XQOP2 on ibias qop vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-
-* side p: J replica for the comparator copy
-XRP1 rp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ four units, 24 um2
-XRP2 cpp ibias rp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+vbrk_qop gop gopm 0
+XQOP2 on gopm qop qop sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393 $ same as the diode cascode
+XAOP gop qop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBOP gop nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101 $ half output, 16 uA into the other copy
+vbrk_qcp gcp gcpm 0
+XQCP2 cpn gcpm qcp qcp sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=27.8 as=27.8 pd=197 ps=197
+XACP gcp qcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBCP gcp nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGCP gcp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * side p: output steering
 XSOP op drv outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 0.8 mV at 32 uA
 XSDP op drvb dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 
 * side n: input FVF
-XJN1 jn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fixed part of J, 8 uA
-XJN2 inn ibias jn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XBN1 bn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ Ib 16 uA, sets gm of the cascode
-XBN2 yn ibias bn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XJN1 jn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fixed part of J, 8 uA
+XJN2 inn vcp jn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XBN1 bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ Ib 16 uA, sets gm of the cascode
+XBN2 yn vcp bn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 vbrk_fvfn yn ymn 0
 XM1N inn ymn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 32 uA at gm/ID 18, gate 0.73 V at 52 uA ss cold
 XMCN yn vfvf inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ weak inversion at 16 uA for Vds headroom
@@ -92,26 +115,41 @@ XDUN gn sb gn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XCMN gn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ memory capacitance, about 1.3 pF
 XM3N on gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ matches the input diode
 XM10N dn gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ cross copy
-XM11N en gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ comparator copy, 40 um2 for threshold mismatch
 
 * side n: regulated cascode of the cross copy
 vbrk_casn dn dan 0
 XAN kn dan vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 2 uA, Vgs equals VX
-XALN1 aln vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
-XALN2 kn ibias aln vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XALN1 aln ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
+XALN2 kn vcp aln vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKN qn kn dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ low Vgs keeps the amplifier load in saturation
 XCKN kn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
-XKEN cpn kn en vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ same gate as the cross cascode, holds the copy drain at VX
 
-* side n: cross mirror into the other output
-XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 13, low Vdsat under the wide-swing cascode
-XQDN2 qn ibias qsn vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ unit density, L=2 for low DIBL across the 0.7 V Vsd step
+* side n: comparator copy, half of the memory current
+XM11N en gn mn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ two memory-sized devices in series, 16 uA from 80 um2
+XM12N mn gn vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=9 ad=13.1 as=13.1 pd=95.2 ps=95.2 $ one finger more, trims the copy common mode
+XKEN cpn kn en vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of the cross cascode, holds the copy drain at VX
+
+* side n: cross mirror into the other output and the other copy
+* Each main has its drain held by a PMOS amplifier at 0.5 uA, so the three mains see one Vsd
+* even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
+XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 10, L=2 for low DIBL
+vbrk_qdn gdn gdnm 0
+XQDN2 qn gdnm qsn qsn sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393
+XADN gdn qsn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, its Vsg sets the main Vsd
+XBDN gdn nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
+XCGDN gdn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XQON1 qon qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-XQON2 op ibias qon vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-
-* side n: J replica for the comparator copy
-XRN1 rn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3 $ four units, 24 um2
-XRN2 cpn ibias rn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
+vbrk_qon gon gonm 0
+XQON2 op gonm qon qon sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393
+XAON gon qon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBON gon nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101 $ half output, 16 uA into the other copy
+vbrk_qcn gcn gcnm 0
+XQCN2 cpp gcnm qcn qcn sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=27.8 as=27.8 pd=197 ps=197
+XACN gcn qcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBCN gcn nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGCN gcn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * side n: output steering
 XSON on drv outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 0.8 mV at 32 uA
@@ -125,6 +163,10 @@ XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * estimated wire loads
 cwvfvf vfvf vss 5f
+cwvcp vcp vss 10f
+cwnl nl vss 5f
+cwqp qp vss 5f
+cwqn qn vss 5f
 cwdump dump vss 10f
 cwop op vss 5f
 cwon on vss 5f

@@ -16,8 +16,8 @@ xclk vdd vss clk rst_n phase_a phase_b in_sel csel_req cmp_en dac_en clkseq
 + s_a sb_a s_b sb_b drv_a drvb_a drv_b drvb_b ina inab csel cselb clr strobe load toa tob kok_clkgen
 
 * sequencer, the same lines as in the top level
+* The input bridges switch at one threshold, because Icarus takes a 1-X-0 clock edge as two falling edges.
 .model kokiva_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kokiva_seq.vvp"]
-* One threshold and no undefined band, because Icarus takes 1-X-0 on the clock as two falling edges.
 .model kokiva_seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model kokiva_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 aseq_in [clkseq rst_n qhi qlo] [clkseq_d rst_n_d qhi_d qlo_d] kokiva_seq_in
@@ -43,21 +43,21 @@ rseq12 code2_o code2 1k
 rseq13 code1_o code1 1k
 rseq14 code0_o code0 1k
 rseq15 valid_o valid 1k
-cseq1 phase_a vss 5f
-cseq2 phase_b vss 5f
-cseq3 in_sel vss 5f
-cseq4 csel_req vss 5f
-cseq5 cmp_en vss 5f
-cseq6 dac_en vss 5f
-cseq7 code7 vss 5f
-cseq8 code6 vss 5f
-cseq9 code5 vss 5f
-cseq10 code4 vss 5f
-cseq11 code3 vss 5f
-cseq12 code2 vss 5f
-cseq13 code1 vss 5f
-cseq14 code0 vss 5f
-cseq15 valid vss 5f
+cw_seq1 phase_a vss 5f   $ wire estimate
+cw_seq2 phase_b vss 5f   $ wire estimate
+cw_seq3 in_sel vss 5f   $ wire estimate
+cw_seq4 csel_req vss 5f   $ wire estimate
+cw_seq5 cmp_en vss 5f   $ wire estimate
+cw_seq6 dac_en vss 5f   $ wire estimate
+cw_seq7 code7 vss 5f   $ wire estimate
+cw_seq8 code6 vss 5f   $ wire estimate
+cw_seq9 code5 vss 5f   $ wire estimate
+cw_seq10 code4 vss 5f   $ wire estimate
+cw_seq11 code3 vss 5f   $ wire estimate
+cw_seq12 code2 vss 5f   $ wire estimate
+cw_seq13 code1 vss 5f   $ wire estimate
+cw_seq14 code0 vss 5f   $ wire estimate
+cw_seq15 valid vss 5f   $ wire estimate
 
 * next-stage gate loads (estimates)
 cl_s_a s_a vss 50f
