@@ -69,24 +69,22 @@ iiqdp vss xa.gdpm dc 0 ac 0
 iiqdn vss xa.gdnm dc 0 ac 0
 iiqop vss xa.gopm dc 0 ac 0
 iiqon vss xa.gonm dc 0 ac 0
-iiqcp vss xa.gcpm dc 0 ac 0
-iiqcn vss xa.gcnm dc 0 ac 0
 
 .control
 set num_threads=1
 op
 let supply = v(vdd)
 set vsupply = "$&supply"
-set loops = ( cmfb fvfp fvfn casp casn dump qdp qdn qop qon qcp qcn )
-set returns = ( cm yp yn dp dn yd gdp gdn gop gon gcp gcn )
-set forwards = ( cmg ymp ymn dap dan ydm gdpm gdnm gopm gonm gcpm gcnm )
+set loops = ( cmfb fvfp fvfn casp casn dump qdp qdn qop qon )
+set returns = ( cm yp yn dp dn yd gdp gdn gop gon )
+set forwards = ( cmg ymp ymn dap dan ydm gdpm gdnm gopm gonm )
 set regulation = ( )
 set cmfb = ( )
 
 * Middlebrook's double injection: Tv = -v(r)/v(f) from the series probe, Ti from the shunt current into f,
 * and T = (Tv Ti - 1) / (Tv + Ti + 2)
 foreach state sample hold
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+  foreach k 1 2 3 4 5 6 7 8 9 10
     set loop = $loops[$k]
     set r = $returns[$k]
     set f = $forwards[$k]

@@ -28,9 +28,29 @@ PMOS cross mirror 0.7 % high.
   at tt and ss.
 
 Cross mirror at ff 125 C.
-  A fixed resistor drop set the PMOS cascode gates. At ff 125 C the lvt diode's Vsg is only 0.40 to
-  0.49 V, so the cascode sat at 0.12 V of Vsd against 0.24 V of Vdsat, the mirror gained about 1 % and
-  the held output was 946 nA off. A cascode gate that tracks Vsg over corners is the fix.
+  A fixed resistor drop set the PMOS cascode gates. At ff 125 C the lvt PMOS threshold is about 0.15 V,
+  so Vsg at 32 uA is only 0.40 V, the cascode sat at 0.12 V of Vsd against 0.24 V of Vdsat, the mirror
+  gained about 1 % and the held output was 946 nA off. A cascode gate from a low-density diode that
+  tracks Vsg still left 1.7 %. Each main of the cross mirror now has its drain held by a one-transistor
+  PMOS amplifier of one size, so all mains see the same Vsd (0.231 to 0.232 V at ff) even where they
+  leave saturation. The held error at ff is 52 nA.
+
+Regulating amplifiers at the rail at ss, -40 C.
+  The body effect on the mirror cascodes pushed their gates below 0 V at 1.62 V. The cascodes are now
+  192/1 devices in their own well, tied to their source.
+
+Comparator copy at l = 2.
+  A copy at l = 2 carried 51 % more than half a memory device (the kit's length dependence), which put
+  8.7 uA of common mode on the copy pins. The copy is now two l = 1 memory-type devices in series.
+
+Copy common mode from the J replica.
+  The 1/8 CMFB sense ratio set the memory current to 33.9 uA against a 31 uA replica, so each copy pin
+  carried 2.6 uA of common mode. The copy's J is now removed by a half-size output of the other side's
+  cross mirror, which cancels J by construction and saves 32 uA.
+
+Gain error after the cascode bias change.
+  Lower unit Vsd and the uncascoded CMFB adjust devices on the input node moved the tt gain error to
+  -0.12 %. Longer diode devices and a cascode on the adjust devices bring it to -0.10 %.
 
 CMFB common mode off.
   Sense copies of one 5 um finger did not match the 10 um fingers of the input diode (narrow-width
@@ -63,3 +83,24 @@ Voff starved by the copies.
 Preamplifier gain at the threshold.
   Plain pairs are fully steered by the 0.2 V that the threshold puts on the reference pair, so they lose
   gain exactly where the decision is made. Split-tail pairs with 145 kOhm degeneration stay linear there.
+
+Clock generator and sequencer
+-----------------------------
+
+Clock counted twice.
+  An adc_bridge with an undefined band (0.4 to 0.6 of vdd) turned each clock edge into 1, X, 0, which
+  Icarus counts as two falling edges, so the frame counter skipped cycles. The bridges into the
+  sequencer now switch at one threshold, half of vdd.
+
+Valid after reset.
+  The counter leaves reset in cycle 9, so the first pass gave a valid pulse for a frame that never ran.
+  A flag set in cycle 0 now gates the code register.
+
+Delay lines slowed the break edge.
+  The RC lines loaded the shared clock buffer, so s fell 2.7 ns after clk and the non-overlap grew to
+  8.6 ns at ss. The blank gate is now driven from the clock pin and each delay line has its own buffer.
+
+Clear and strobe overlapped at ff.
+  One inverter after a 48 ns RC slope leaves an edge of several ns, and the and2 and and3 gates switched
+  at different points on it, so the strobe started 40 ps before the clear ended. Two more inverters
+  sharpen the edge and a delay cell sits in the strobe path.

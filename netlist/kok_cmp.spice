@@ -9,14 +9,14 @@ xpd1 pd0 vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.
 xpdc vpb ibias pd0 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, short for low vsg
 xrcasp vpb ibias vss sky130_fd_pr__res_high_po_0p35 l=30 $ 31 kOhm
 
-* voff feed, 16 uA
-* Twice the line, so the voff diode keeps conducting when the four copies together sink up to 16 uA of common mode.
-xpv0 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
-xpv1 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
-xpv2 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
-xpv3 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
-xpvc voff ibias pv vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ cascode
-
+* voff feed, 64 uA
+* Four times the line: a copy whose PMOS half leaves saturation at a large residue sinks up to 30 uA of
+* common mode from voff, and a starved voff diode drops every leg with it.
+xpv0 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA, four units wide
+xpv1 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA
+xpv2 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA
+xpv3 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA
+xpvc voff ibias pv vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=8 ad=74.2 as=74.2 pd=516 ps=516 $ cascode
 * upper reference source, 4 uA into ra
 xpr0 pr vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
 xprc ra ibias pr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode
@@ -33,7 +33,7 @@ xnrc rb vnc nr vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 xnr0 nr vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xnb0, 0.6 % mismatch
 
 * voff diode
-xnv voff voff vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion at 16 uA, voff 0.96 to 1.0 V over corners, tracks the lvt pairs
+xnv voff voff vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3 $ strong inversion at 64 uA, voff 0.96 to 1.0 V over corners, tracks the lvt pairs
 
 * legs, 25 kOhm: 16 uA full scale gives 0.4 V
 xrap voff cpa_p vss sky130_fd_pr__res_high_po_0p35 l=24

@@ -90,11 +90,7 @@ XAOP gop qop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XBOP gop nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101 $ half output, 16 uA into the other copy
-vbrk_qcp gcp gcpm 0
-XQCP2 cpn gcpm qcp qcp sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=27.8 as=27.8 pd=197 ps=197
-XACP gcp qcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBCP gcp nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCGCP gcp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XQCP2 cpn vcp qcp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ plain cascode at the unit cascode density: a regulated one rails when the leg swings past its range and takes microseconds to recover
 
 * side p: output steering
 XSOP op drv outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 0.8 mV at 32 uA
@@ -145,11 +141,7 @@ XAON gon qon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XBON gon nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101 $ half output, 16 uA into the other copy
-vbrk_qcn gcn gcnm 0
-XQCN2 cpp gcnm qcn qcn sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=27.8 as=27.8 pd=197 ps=197
-XACN gcn qcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBCN gcn nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCGCN gcn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XQCN2 cpp vcp qcn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ plain cascode at the unit cascode density: a regulated one rails when the leg swings past its range and takes microseconds to recover
 
 * side n: output steering
 XSON on drv outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 0.8 mV at 32 uA
