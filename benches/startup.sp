@@ -2,8 +2,9 @@
 .include netlist/kokiva.spice
 
 * supply ramps from zero; the clock starts and reset releases once it is up
+* The reference and the sense mirror share the rail, so their currents ramp with it.
 vdd vdd 0 pwl(0 0 10u {vdd})
-iref vdd iref 8u
+iref vdd iref pwl(0 0 10u 8u)
 rref vdd iref 20meg
 vclk clksrc 0 pulse(0 {vdd} 10.2u 1n 1n 99n 200n)
 rclk clksrc clk 50
@@ -11,10 +12,10 @@ vrst rstsrc 0 pwl(0 0 10.5u 0 10.501u {vdd})
 rrst rstsrc rst_n 1k
 
 * sense mirror model at a fixed input: x = 5.0312 uA, code 168
-vx vx 0 5.0312
+vx vx 0 pwl(0 0 10u 5.0312)
 gxp 0 iinp vx 0 1u
 gxn iinn 0 vx 0 1u
-vmid mid 0 0.9
+vmid mid 0 pwl(0 0 10u 0.9)
 rmp iinp mid 5meg
 rmn iinn mid 5meg
 cmp iinp 0 0.5p
@@ -33,6 +34,7 @@ clv valid 0 10f
 
 .control
 set num_threads=1
+option klu
 tran 5n 20u 0 1n
 
 * bias lines and regulation nodes, read as cycle means by the post script
@@ -41,11 +43,14 @@ let bias_line_memb = v(xdut.ib_memb)
 let bias_line_cmp = v(xdut.ib_cmp)
 let bias_line_mdac = v(xdut.ib_mdac)
 let bias_tree_cascode = v(xdut.xbias.vcn)
-let bias_dump = v(xdut.dump)
 let bias_dump_replica = v(xdut.xmdac.vfvf)
+let bias_cmfb_a = v(xdut.xmema.va)
+let bias_cmfb_b = v(xdut.xmemb.va)
+let bias_vcp_a = v(xdut.xmema.vcp)
+let bias_vcp_b = v(xdut.xmemb.vcp)
 set wr_singlescale
 set wr_vecnames
-linearize v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) bias_line_mema bias_line_memb bias_line_cmp bias_line_mdac bias_tree_cascode bias_dump bias_dump_replica
-wrdata startup_wave.txt v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) bias_line_mema bias_line_memb bias_line_cmp bias_line_mdac bias_tree_cascode bias_dump bias_dump_replica
+linearize v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) bias_line_mema bias_line_memb bias_line_cmp bias_line_mdac bias_tree_cascode bias_dump_replica bias_cmfb_a bias_cmfb_b bias_vcp_a bias_vcp_b
+wrdata startup_wave.txt v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) bias_line_mema bias_line_memb bias_line_cmp bias_line_mdac bias_tree_cascode bias_dump_replica bias_cmfb_a bias_cmfb_b bias_vcp_a bias_vcp_b
 .endc
 .end

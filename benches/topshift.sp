@@ -1,9 +1,10 @@
 * topshift: input current at the top code transition, at 1.62 V and at 1.98 V in one run
 .include netlist/kokiva.spice
 
-* own supply: 1.62 V for frames 0 and 1, a 1 us ramp in frame 2, 1.98 V for frames 3 and 4
-* Frame k starts at 1.6 us + k 2 us. The sequencer's bridges keep the corner's vdd as their logic level.
-vdd vdd 0 pwl(0 1.62 5.8u 1.62 6.8u 1.98)
+* own supply: 1.62 V for frames 0 to 2, a 1 us ramp in frame 3, 1.98 V for frames 4 and 5
+* Frame k starts at 1.6 us + k 2 us; frame 0 is the warm-up after reset. The sequencer's bridges keep
+* the corner's vdd as their logic level.
+vdd vdd 0 pwl(0 1.62 7.7u 1.62 8.7u 1.98)
 iref vdd iref 8u
 rref vdd iref 20meg
 
@@ -12,13 +13,9 @@ rclk clksrc clk 50
 vrst rstsrc 0 pwl(0 0 1.05u 0 1.051u {vdd})
 rrst rstsrc rst_n 1k
 
-* two inputs above the ideal transition (15.844 uA), where every digit but d8 is +1
-* The held r7 is linear in x there (slope 128), so the transition is found by extending the comparator's
-* input to zero from the two points.
-.param xa=15.93
-.param xb=15.95
-vx vx 0 pwl(0 {xa} 3.5u {xa} 3.51u {xb} 5.5u {xb} 5.51u {xa}
-+ 9.5u {xa} 9.51u {xb})
+* inputs 15.90 uA and 16.00 uA, around the transition (ideal 15.844 uA, moved up by the reference's
+* 20 MOhm); each changes in cycle 9 of the frame before
+vx vx 0 pwl(0 15.90 5.45u 15.90 5.46u 16.00 7.45u 16.00 7.46u 15.90 11.45u 15.90 11.46u 16.00)
 gxp 0 iinp vx 0 1u
 gxn iinn 0 vx 0 1u
 vmid mid 0 0.9
@@ -42,21 +39,36 @@ clv valid 0 10f
 set num_threads=1
 option klu
 save v(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.cpb_p) v(xdut.cpb_n) v(xdut.xcmp.ra) v(xdut.xcmp.rb)
-tran 10n 11.6u 0 1n
++ v(xdut.cpa_p) v(xdut.cpa_n) v(xdut.cpb_p) v(xdut.cpb_n) v(xdut.xcmp.ra) v(xdut.xcmp.rb)
+tran 10n 13.6u 0 1n
 
-* comparator-lo input on cell B's r7, 20 ns into cycle 8, before the strobe
-let frame = 1.6u
-let pick = 0
-while pick < 5
-  let t8 = frame + pick * 2u + 1.6u + 20n
-  meas tran cn find v(xdut.cpb_n) at=$&t8
-  meas tran cp find v(xdut.cpb_p) at=$&t8
-  meas tran rb find v(xdut.xcmp.rb) at=$&t8
-  meas tran ra find v(xdut.xcmp.ra) at=$&t8
-  let t0 = frame + pick * 2u + 100n
-  meas tran xin find v(vx) at=$&t0
-  let tv = frame + pick * 2u + 1.9u
+* Near the top every digit up to d7 is +1 and r7 = 128 x - 127 FS, so the transition is
+* x - (r7 + FS/4)/128. r7 + FS/4 is read from the low comparator's input on cell B before the
+* cycle-8 strobe, scaled by the reference legs (4 uA each). A frame counts only if d7 = +1 (the high
+* comparator's input on cell A before the cycle-7 strobe is positive) and |r7 + FS/4| < 10 uA, where
+* the copy is linear.
+let best_low = 1e9
+let best_high = 1e9
+let low_ua = 0
+let high_ua = 0
+foreach frame 1 2 4 5
+  let start = 1.6u + $frame * 2u
+  let t7 = start + 1.4u + 20n
+  let t8 = start + 1.6u + 20n
+  meas tran an find v(xdut.cpa_n) at=$&t7
+  meas tran ap find v(xdut.cpa_p) at=$&t7
+  meas tran ra7 find v(xdut.xcmp.ra) at=$&t7
+  meas tran rb7 find v(xdut.xcmp.rb) at=$&t7
+  meas tran bn find v(xdut.cpb_n) at=$&t8
+  meas tran bp find v(xdut.cpb_p) at=$&t8
+  meas tran ra8 find v(xdut.xcmp.ra) at=$&t8
+  meas tran rb8 find v(xdut.xcmp.rb) at=$&t8
+  let tx = start + 100n
+  meas tran xin find v(vx) at=$&tx
+  let d7 = (an - ap) - (ra7 - rb7)
+  let r7_off_ua = 4 * ((bn - bp) - (rb8 - ra8)) / (ra8 - rb8)
+  let estimate = xin - r7_off_ua / 128
+  let tv = start + 1.9u
   let code = 0
   let bit = 0
   foreach node code0 code1 code2 code3 code4 code5 code6 code7
@@ -66,41 +78,29 @@ while pick < 5
     end
     let bit = bit + 1
   end
-  if pick = 0
-    let da = (cn - cp) - (rb - ra)
-    let xa = xin
-    let code_a = code
+  echo "frame $frame: x $&xin uA, code $&code, d7 input $&d7 V, r7 + FS/4 $&r7_off_ua uA, transition $&estimate uA"
+  if (d7 > 0) & (abs(r7_off_ua) < 10)
+    if $frame < 3
+      if abs(r7_off_ua) < best_low
+        let best_low = abs(r7_off_ua)
+        let low_ua = estimate
+      end
+    else
+      if abs(r7_off_ua) < best_high
+        let best_high = abs(r7_off_ua)
+        let high_ua = estimate
+      end
+    end
   end
-  if pick = 1
-    let db = (cn - cp) - (rb - ra)
-    let xb = xin
-    let code_b = code
-  end
-  if pick = 3
-    let dc = (cn - cp) - (rb - ra)
-    let code_c = code
-  end
-  if pick = 4
-    let dd = (cn - cp) - (rb - ra)
-    let code_d = code
-  end
-  let pick = pick + 1
 end
 
-echo "code_low_a = $&code_a"
-echo "code_low_b = $&code_b"
-echo "code_high_a = $&code_c"
-echo "code_high_b = $&code_d"
-let low_ua = xa - da * (xb - xa) / (db - da)
-let high_ua = xa - dc * (xb - xa) / (dd - dc)
-echo "top_low_ua = $&low_ua"
-echo "top_high_ua = $&high_ua"
-* the transition is only extended from inputs that gave code 255 on both sides
-if (code_a = 255) & (code_b = 255) & (code_c = 255) & (code_d = 255)
+if (best_low < 1e9) & (best_high < 1e9)
   let shift = abs(high_ua - low_ua) * 1000
+  echo "top_low_ua = $&low_ua"
+  echo "top_high_ua = $&high_ua"
   echo "shift_na = $&shift"
 else
-  echo "topshift: an input did not give code 255, so the transition was not extended"
+  echo "topshift: no frame near the transition at one supply, so the shift was not measured"
 end
 .endc
 .end

@@ -67,6 +67,13 @@ Input FVF at 44 degrees in hold.
   In hold the Y node loses the memory capacitance, so the loop's dominant pole moves up. The Y capacitor
   went from 0.8 to 1.6 pF, which gives 55 degrees and costs about 5 nA of held error at tt.
 
+Copy cascode that railed.
+  The comparator copy's PMOS half first had its drain held by a 0.5 uA PMOS amplifier like the cross
+  mirror. In the converter a large residue drives the comparator leg out of the copy's range, the
+  amplifier rails, and its gate (a 192/1 cascode) slews back at about 0.3 V/us. The copy then read
+  -3.98 uA for a residue of -13.94 uA at the next strobe and the conversion ran out of range. The copy
+  only needs about 1 % accuracy, so it now has a plain cascode on the tracking bias vcp.
+
 Comparator pair
 ---------------
 
@@ -79,6 +86,11 @@ Voff starved by the copies.
   The copies' common-mode current (about 10 uA over four pins) starved the 8 uA feed of the Voff diode,
   Voff fell to 0.41 V and every digit read +1 or -1. The feed is now 16 uA and the diode is wider. The
   memory cell must keep each copy pin's common-mode current within 1.5 uA.
+
+Voff starved again in the converter.
+  With 16 uA of feed, a copy whose PMOS half leaves saturation at a large residue pulled Voff from
+  0.97 V to 0.27 V during cycle 0, and the legs of both cells went with it. The feed is now 64 uA and
+  the Voff diode four times wider, so Voff stays above 0.74 V through the same transient.
 
 Preamplifier gain at the threshold.
   Plain pairs are fully steered by the 0.2 V that the threshold puts on the reference pair, so they lose
@@ -104,3 +116,19 @@ Clear and strobe overlapped at ff.
   One inverter after a 48 ns RC slope leaves an edge of several ns, and the and2 and and3 gates switched
   at different points on it, so the strobe started 40 ps before the clear ended. Two more inverters
   sharpen the edge and a delay cell sits in the strobe path.
+
+Converter and benches
+---------------------
+
+First conversion after reset.
+  The operating point leaves the floating memory gates near 0 V. When cell A first samples, its gate
+  shares charge with the regulated diode's gate, the diode turns off and the input node rises to 1.7 V
+  before the loop recovers, so the first code after reset is wrong (43 for 8 at x = -15 uA at tt). The
+  first frame after reset is a warm-up frame, and the conv bench converts the first input twice.
+
+Negative nodes at zero supply.
+  The startup bench first drove the sense current and the reference from ideal sources that were
+  already on at 0 V of supply. They pulled the input nodes to -0.4 V through the substrate diodes, and
+  the transient stopped with a timestep failure at 0.34 V of supply in a memory cell's mirror loop. The
+  reference, the sense current and the mirror model's return now ramp with the rail, as they do on the
+  chip, where they share its supply.

@@ -1,0 +1,93 @@
+Kokiva datasheet
+================
+
+Kokiva converts a differential sense current of +/-16 uA into an 8-bit offset-binary code at 500 kS/s.
+It is built on SKY130 for the telemetry path of a power-management chip and runs from 1.62 to 1.98 V
+over -40 to 125 C. The input pins take the current of a load-current mirror directly, so no sense
+resistor and no supply headroom are spent on a voltage.
+
+Operation
+---------
+
+The converter is a switched-current cyclic converter. One 1.5-bit stage and two ping-pong differential
+memory cells (A and B) run ten cycles of a 5 MHz clock per conversion. In cycle 0 cell A samples the
+input. In each of cycles 1 to 7 the cell that holds drives the other cell with twice its differential
+current, the comparator pair decides a digit d in {-1, 0, +1} on the holding cell's copy, and the MDAC
+adds -d FS to the sampling cell's input, so the residue follows r(k+1) = 2 r(k) - d(k+1) FS. Cycle 8
+decides the last digit and cycle 9 is idle while the sequencer adds the digits into the code.
+
+The memory cell is the regulated class-A differential cell of the 0.5 um converter (Current mode ADC
+design in a 0.5-um CMOS process, section 3.1). Its input diodes are regulated as flipped voltage
+followers, so every drain that carries signal sits at one voltage (VX, 0.38 to 0.52 V over corners).
+A dummy-compensated nfet_01v8_lvt switch samples the memory gate, the output leg p carries I(M3) minus
+a copy of I(M4), so the output is twice the differential input and J and the common part of the
+switch charge cancel. A CMFB loop on the input diodes keeps the common-mode current at 32 uA against
+the input common mode.
+
+Transfer
+--------
+
+With FS = 16 uA, one LSB is 125 nA and the ideal code is
+
+    code = floor(128 (x / FS + 1) + 1/4), clamped to 0..255,
+
+so every transition sits 1/4 LSB (31 nA) below the plain binary one. The offset comes from the last
+digit, which is decided against the -FS/4 threshold instead of zero. The code is
+
+    code = 128 + sum(d(k) 2^(7-k), k = 1..7) - [d(8) = -1], clamped to 0..255.
+
+For example, x = +10 uA gives 208 and x = -15 uA gives 8. The first conversion after reset settles the
+memory gates and its code must be discarded.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iinp, iinn
+     - current in
+     - Icm + x and Icm - x into the IP, |x| up to 16 uA, |Icm| up to 4 uA; the pins sit near VX
+   * - iref
+     - current in
+     - 8 uA reference, sunk by the bias tree
+   * - clk
+     - in
+     - 5 MHz, 50 % duty
+   * - rst_n
+     - in
+     - asynchronous assert, synchronous release
+   * - code7..code0
+     - out
+     - corrected code, offset binary
+   * - valid
+     - out
+     - high for one cycle when a new code is registered
+
+Timing
+------
+
+Every rising clock edge starts a swap, break before make. The sampling switches open within 1 ns of the
+edge, the steering and the comparator's cell select change on a clock delayed by about 2 ns, and the
+new sampling switch closes about 4 ns after the edge (non-overlap 3.0 ns at ff, 3.8 ns at tt and 6.0 ns
+at ss, from the clock generator's timing deck). The comparator's clear ends and its strobe starts about
+25 ns after the edge, the MDAC's digit latch is transparent until about 45 ns, and the MDAC then
+steers into the sampling cell until the next edge. The sequencer changes its requests and reads the
+latched digit on the falling edge.
+
+Changes from the original
+-------------------------
+
+The 0.5 um converter is a seven-stage pipeline at 5 V and 20 MS/s. Kokiva folds it into one stage used
+eight times, because telemetry needs 500 kS/s. At 1.8 V there is no room for stacked cascodes, so every
+signal drain in the memory is regulated at VX instead. Full scale drops from +/-64..256 uA to +/-16 uA
+to meet the power limit. The voltage-to-current converter is gone, because the sense mirror drives the
+pins directly. The comparator decides on the holding cell after the swap rather than on the tracking
+copy, and each cell has its own pair of comparator legs, selected at the preamplifier gates. The MDAC's
+cross-point drivers switch at a high crossing point for 1.8 V logic levels.
