@@ -126,6 +126,13 @@ First conversion after reset.
   before the loop recovers, so the first code after reset is wrong (43 for 8 at x = -15 uA at tt). The
   first frame after reset is a warm-up frame, and the conv bench converts the first input twice.
 
+MDAC bias that stayed off.
+  The MDAC's cascode gate vcp was pulled down by a device mirrored from a branch that vcp itself
+  cascodes. After the supply ramp vcp rested at vdd with every cascode off, the MDAC sank nothing and
+  every code after start-up was 255 (startup at tt: 9.6 us to settle, 87 LSB off). The pull-down now
+  mirrors the diode of an uncascoded copy of the line, so the bias cannot rest off. Start-up then
+  settles in 1.4 to 2.2 us and converts within 1 LSB at tt, ss and ff.
+
 Negative nodes at zero supply.
   The startup bench first drove the sense current and the reference from ideal sources that were
   already on at 0 V of supply. They pulled the input nodes to -0.4 V through the substrate diodes, and

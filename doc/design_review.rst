@@ -24,7 +24,7 @@ First review
        regular NMOS switch would never turn on.
      - nfet_01v8_lvt switch, memory gate in moderate inversion (0.73 V at 52 uA, ss, -40 C), at least
        150 mV of switch overdrive there.
-     - ``mem`` prints ``sw_ov_mv`` at the 52 uA case; ``codes`` at ss.
+     - ``mem`` prints ``sw_ov_mv`` at the 52 uA case (167 mV at ss); ``codes`` at ss.
    * - F2
      - serious
      - With a plain input diode the memory drain sits lower than the diode's, so the held output at
@@ -45,12 +45,12 @@ First review
        moves r1 by 6 to 13 LSB.
      - Break before make in ``kok_clkgen``: switches fall straight from the clock pin, steering changes on
        a clock delayed by 2 ns, the MDAC joins 45 ns later from its own digit latch.
-     - ``codes`` at every corner; ``conv`` prints ``steer_margin_ns``.
+     - ``codes`` at every corner; ``conv`` prints ``steer_margin_ns`` (1.2 ns at ff, 3.2 ns at ss).
    * - F5
      - serious
      - The plan's own CPU budget exceeded the 30-minute aim.
      - Bisection in ``topshift``, agreement inside ``conv``, faults on short benches.
-     - CPU times in the README.
+     - CPU times in the README. The clean-clone run took 339 CPU-minutes, over the budget (open).
    * - F6
      - moderate
      - A mid-cycle strobe on the tracking cell spends 2.4 uA of redundancy on a 240 kHz full-scale tone.

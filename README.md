@@ -7,7 +7,7 @@ converter: one 1.5-bit stage with two ping-pong differential memory cells runs t
 clock per conversion. The memory cell is the regulated class-A differential cell of the 0.5 um
 switched-current pipeline (Current mode ADC design in a 0.5-um CMOS process, section 3.1), whose
 output is twice its differential input with J and the common part of the switch charge cancelled.
-The datasheet is `doc/datasheet.rst`.
+The Kokiva datasheet (in `doc/`) describes its operation, transfer, timing and ports.
 
 ## Block diagram
 
@@ -33,7 +33,36 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `make test` on a clean clone of this revision (`signoff run
+signoff/kokiva.toml`, 2026-12-21), on the schematic netlists with estimated wire loads. Nothing is from
+an extracted layout or from the model yet, because neither exists. Rows that are not met stand in
+`signoff/pending` with their reason.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | schematic | met |
+| codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 3 LSB | schematic | missed at ff |
+| held_output | at most 60 nA | 59.5 nA | 45.5 nA | 52.3 nA | schematic (layout not drawn) | met on the schematic |
+| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 2.45..5.62 | 2.13..6.01 | 2.47..5.14 | schematic, 30 samples | missed |
+| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -5.78..-2.49 | -6.14..-2.23 | -5.29..-2.46 | schematic, 30 samples | missed |
+| top_shift at -40 C / 125 C | at most 125 nA | 50.3 / not measured | 67.1 / not measured | 50.0 / not measured | schematic | not measured at 125 C |
+| power (1.8 V, 27 C) | at most 2.5 mW | 1.44 mW | | | schematic | met |
+| cmfb_phase_margin | at least 45 deg | 81.8 | 82.4 | 82.2 | schematic | met |
+| regulation_phase_margin | at least 45 deg | 55.0 | 56.5 | 53.3 | schematic | met |
+| startup (10 us ramp) | at most 5 us | 1.6 us | 1.4 us | 2.2 us | schematic | met |
+| startup_converts (own row) | at most 2 LSB | 0 | 0 | 1 | schematic | met |
+| dnl, missing_codes, sndr, model_agreement | | | | | model | model not built |
+| logic_bench, logic_reset | | | | | | logic bench not built |
+| setup_slack, hold_slack, route_violations | | | | | | flow not run |
+
+At tt the sixteen inputs, placed at code centres from 8 to 248, give codes 9, 25, 41, 57, 72 ... 184,
+199, 215, 231, 247, so the error is a gain error of about -0.8 %, most of it from the 20 MOhm of the
+bench reference (0.7 % more reference current). Other figures printed by the benches in the same run:
+switch overdrive at the 52 uA case 167 mV at ss (`mem.sw_ov_mv`), copy gain error -0.10 % at tt
+(`mem.gain_err_pct`), memory cell current 288 uA at tt (`mem.cell_current_ua`), and the worst time
+from a sampling switch's fall to the next steering change 1.2 ns at ff, 1.7 ns at tt and 3.2 ns at ss
+(`conv.steer_margin_ns`). The first review's cases and where each is covered are in
+`doc/design_review.rst`.
 
 ## Running it
 
@@ -49,7 +78,8 @@ The project's tests (the Python and RTL tests, then `signoff run` whole on every
 
 Both need the tools installed on this kind of machine: ngspice 45 with XSPICE and `ivlng`, Icarus
 Verilog 13, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and
-`signoff`. `.ci/run` installs the Python packages and runs `make test`.
+`signoff`. `.ci/run` installs the Python packages and runs `make test`. Every package that the
+project uses was served by its registry, so none was replaced.
 
 ## Sign-off
 
@@ -61,7 +91,21 @@ repository is signed off yet.
 
 ## Benches and CPU time
 
-CPU_TABLE
+| Bench | Runs a landing | CPU a run | Plan's budget a run |
+|---|---|---|---|
+| conv | 3 corners | about 65 min (48 min wall with seven other runs beside it) | 12 min |
+| mem | 3 corners | 25 to 28 s | 2 min |
+| cmp | 30 samples at 3 corners | 33 s | 20 s |
+| topshift | 3 corners at -40 and 125 C | about 25 min | 10 min |
+| stab | 3 corners | 37 to 44 s | 30 s |
+| startup | 3 corners | 18 to 21 min | 3 min |
+| planted fault (stab) | 3 corners | 40 s | |
+
+The whole `make test` on 8 cores took 51 minutes of wall time and 339 CPU-minutes (the plan budgeted
+about 190 CPU-minutes and a 30-minute aim). The conv and topshift decks dominate, because every
+transient carries about 780 transistors, half of them in the clock generator's kit cells, at about
+110 s of CPU per microsecond of simulated time. The CPU figures come from `signoff sim` runs of each
+bench alone and from the clean-clone run's timestamps.
 
 ## Repository
 
