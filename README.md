@@ -56,13 +56,13 @@ an extracted layout or from the model yet, because neither exists. Rows that are
 | setup_slack, hold_slack, route_violations | | | | | | flow not run |
 
 At tt the sixteen inputs, placed at code centres from 8 to 248, give codes 9, 25, 41, 57, 72 ... 184,
-199, 215, 231, 247, so the error is a gain error of about -0.8 %, most of it from the 20 MOhm of the
-bench reference (0.7 % more reference current). Other figures printed by the benches in the same run:
+199, 215, 231, 247, so the error is a gain error of about -0.8 %. The 20 MOhm of the bench reference
+alone accounts for 0.7 % of it (54 nA more reference current at 1.8 V). Other figures printed by the benches in the same run:
 switch overdrive at the 52 uA case 167 mV at ss (`mem.sw_ov_mv`), copy gain error -0.10 % at tt
 (`mem.gain_err_pct`), memory cell current 288 uA at tt (`mem.cell_current_ua`), and the worst time
 from a sampling switch's fall to the next steering change 1.2 ns at ff, 1.7 ns at tt and 3.2 ns at ss
-(`conv.steer_margin_ns`). The first review's cases and where each is covered are in
-`doc/design_review.rst`.
+(`conv.steer_margin_ns`). The review cases and the test or run that covers each are in the Design
+review document in `doc/`.
 
 ## Running it
 
