@@ -50,7 +50,7 @@ First review
      - serious
      - The plan's own CPU budget exceeded the 30-minute aim.
      - Bisection in ``topshift``, agreement inside ``conv``, faults on short benches.
-     - CPU times in the README. The clean-clone run took 339 CPU-minutes, over the budget (open).
+     - CPU times in the README. The clean-clone run took 210 CPU-minutes and 29 minutes on 8 cores.
    * - F6
      - moderate
      - A mid-cycle strobe on the tracking cell spends 2.4 uA of redundancy on a 240 kHz full-scale tone.

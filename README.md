@@ -91,21 +91,20 @@ repository is signed off yet.
 
 ## Benches and CPU time
 
-| Bench | Runs a landing | CPU a run | Plan's budget a run |
+| Bench | Runs a landing | Time a run | Plan's budget a run |
 |---|---|---|---|
-| conv | 3 corners | about 65 min (48 min wall with seven other runs beside it) | 12 min |
-| mem | 3 corners | 25 to 28 s | 2 min |
-| cmp | 30 samples at 3 corners | 33 s | 20 s |
-| topshift | 3 corners at -40 and 125 C | about 25 min | 10 min |
-| stab | 3 corners | 37 to 44 s | 30 s |
-| startup | 3 corners | 18 to 21 min | 3 min |
-| planted fault (stab) | 3 corners | 40 s | |
+| conv | 3 corners | 25 to 27 min | 12 min |
+| mem | 3 corners | 13 s | 2 min |
+| cmp | 30 samples at 3 corners | 27 s | 20 s |
+| topshift | 3 corners at -40 and 125 C | 9 to 12 min | 10 min |
+| stab | 3 corners | 16 s | 30 s |
+| startup | 3 corners | 9 min | 3 min |
 
-The whole `make test` on 8 cores took 51 minutes of wall time and 339 CPU-minutes (the plan budgeted
-about 190 CPU-minutes and a 30-minute aim). The conv and topshift decks dominate, because every
-transient carries about 780 transistors, half of them in the clock generator's kit cells, at about
-110 s of CPU per microsecond of simulated time. The CPU figures come from `signoff sim` runs of each
-bench alone and from the clean-clone run's timestamps.
+Each run is one ngspice thread, so its time is its CPU time. The times come from the run folders of
+`make test` on a clean clone on an otherwise idle 8-core machine, which took 29 minutes of wall time
+and 210 CPU-minutes in all (the plan budgeted about 190 CPU-minutes and a 30-minute aim). The conv
+deck dominates, because every transient carries about 780 transistors, half of them in the clock
+generator's kit cells. The same run beside other simulations took 51 minutes.
 
 ## Repository
 
