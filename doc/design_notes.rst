@@ -139,3 +139,11 @@ Negative nodes at zero supply.
   the transient stopped with a timestep failure at 0.34 V of supply in a memory cell's mirror loop. The
   reference, the sense current and the mirror model's return now ramp with the rail, as they do on the
   chip, where they share its supply.
+
+Top transition by bisection.
+  A bisection needs a new input after each frame, but Icarus refuses a second run in one ngspice
+  process ("This VVP simulation has already run and can not be reused"), so reset and a new transient
+  are not possible. The topshift bench instead reads the low comparator's input on cell B before the
+  cycle-8 strobe, where r7 + FS/4 = 128 (x - x_transition) while every digit up to d7 is +1, and takes
+  the transition from two fixed inputs at each supply. A frame counts only when the high comparator's
+  input on cell A shows d7 = +1 and r7 is within 10 uA of the threshold, where the copy is linear.
