@@ -33,7 +33,7 @@ xnrc rb vnc nr vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 xnr0 nr vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xnb0, 0.6 % mismatch
 
 * voff diode
-xnv voff voff vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3 $ strong inversion at 64 uA, voff 0.96 to 1.0 V over corners, tracks the lvt pairs
+xnv voff voff vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3 $ strong inversion at 64 uA, voff near 0.96 V at tt, tracks the lvt pairs
 
 * legs, 25 kOhm: 16 uA full scale gives 0.4 V
 xrap voff cpa_p vss sky130_fd_pr__res_high_po_0p35 l=24

@@ -75,7 +75,7 @@ XM12P mp gp vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=9 ad=13.1 as=13.1 pd=95.
 XKEP cpp kp ep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of the cross cascode, holds the copy drain at VX
 
 * side p: cross mirror into the other output and the other copy
-* Each main has its drain held by a PMOS amplifier at 0.5 uA, so the three mains see one Vsd
+* The diode and output mains have their drains held by a PMOS amplifier at 0.5 uA, so they see one Vsd
 * even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
 XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 10, L=2 for low DIBL
 vbrk_qdp gdp gdpm 0
@@ -89,8 +89,10 @@ XQOP2 on gopm qop qop sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.
 XAOP gop qop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBOP gop nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
+* takes microseconds to recover, and the copy only needs about 1 %.
 XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101 $ half output, 16 uA into the other copy
-XQCP2 cpn vcp qcp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ plain cascode at the unit cascode density: a regulated one rails when the leg swings past its range and takes microseconds to recover
+XQCP2 cpn vcp qcp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ plain cascode at the unit cascode density
 
 * side p: output steering
 XSOP op drv outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 0.8 mV at 32 uA
@@ -126,7 +128,7 @@ XM12N mn gn vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=9 ad=13.1 as=13.1 pd=95.
 XKEN cpn kn en vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of the cross cascode, holds the copy drain at VX
 
 * side n: cross mirror into the other output and the other copy
-* Each main has its drain held by a PMOS amplifier at 0.5 uA, so the three mains see one Vsd
+* The diode and output mains have their drains held by a PMOS amplifier at 0.5 uA, so they see one Vsd
 * even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
 XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 10, L=2 for low DIBL
 vbrk_qdn gdn gdnm 0
@@ -140,8 +142,10 @@ XQON2 op gonm qon qon sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.
 XAON gon qon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBON gon nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
+* takes microseconds to recover, and the copy only needs about 1 %.
 XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101 $ half output, 16 uA into the other copy
-XQCN2 cpp vcp qcn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ plain cascode at the unit cascode density: a regulated one rails when the leg swings past its range and takes microseconds to recover
+XQCN2 cpp vcp qcn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ plain cascode at the unit cascode density
 
 * side n: output steering
 XSON on drv outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 0.8 mV at 32 uA
