@@ -2,8 +2,6 @@
 
 .subckt kok_mem vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb
 
-* The vbrk_* sources are 0 V loop-break probes for the stab testbench.
-
 * local bias
 * The line is taken straight into the unit diode, so the pin sits at vdd - Vsg.
 XPB1 nb1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ unit source, 8 uA at gm/ID 8
@@ -28,8 +26,7 @@ XDJ1 dj ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.
 XDJ2 dump vcp dj vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XDB1 db ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ 16 uA, cascode gm against the load of both outputs
 XDB2 yd vcp db vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
-vbrk_dump yd ydm 0
-XDM dump ydm vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ half the input diode, 16 uA
+XDM dump yd vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ half the input diode, 16 uA
 XDC yd vfvf dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ same as the input cascode
 
 * common-mode feedback
@@ -37,8 +34,7 @@ XCSP cm yp vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10
 XCSN cm yn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/8 sense copy
 XCR1 cr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ reference, 8 uA
 XCR2 cm vcp cr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-vbrk_cmfb cm cmg 0
-XCN va cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=18.6 as=18.6 pd=130 ps=130 $ 8 uA at the density of the cascode amplifier, so cm sits at VX
+XCN va cm vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=18.6 as=18.6 pd=130 ps=130 $ 8 uA at the density of the cascode amplifier, so cm sits at VX
 XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XCAP cap va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ adjusted part of J, 8 uA
 XCBP inp vcp cap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ keeps the input node from loading the CMFB output
@@ -50,8 +46,7 @@ XJP1 jp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.
 XJP2 inp vcp jp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XBP1 bp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ Ib 16 uA, sets gm of the cascode
 XBP2 yp vcp bp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
-vbrk_fvfp yp ymp 0
-XM1P inp ymp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 32 uA at gm/ID 18, gate 0.73 V at 52 uA ss cold
+XM1P inp yp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 32 uA at gm/ID 18, gate 0.73 V at 52 uA ss cold
 XMCP yp vfvf inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ weak inversion at 16 uA for Vds headroom
 
 * side p: sample switch and memory
@@ -62,8 +57,7 @@ XM3P op gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6
 XM10P dp gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ cross copy
 
 * side p: regulated cascode of the cross copy
-vbrk_casp dp dap 0
-XAP kp dap vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 2 uA, Vgs equals VX
+XAP kp dp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 2 uA, Vgs equals VX
 XALP1 alp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
 XALP2 kp vcp alp vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKP qp kp dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ low Vgs keeps the amplifier load in saturation
@@ -78,14 +72,12 @@ XKEP cpp kp ep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 
 * The diode and output mains have their drains held by a PMOS amplifier at 0.5 uA, so they see one Vsd
 * even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
 XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 10, L=2 for low DIBL
-vbrk_qdp gdp gdpm 0
-XQDP2 qp gdpm qsp qsp sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393 $ own well tied to its source and low density, so its gate stays above vss at ss -40 C
+XQDP2 qp gdp qsp qsp sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393 $ own well tied to its source and low density, so its gate stays above vss at ss -40 C
 XADP gdp qsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, its Vsg sets the main Vsd
 XBDP gdp nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
 XCGDP gdp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XQOP1 qop qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-vbrk_qop gop gopm 0
-XQOP2 on gopm qop qop sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393 $ same as the diode cascode
+XQOP2 on gop qop qop sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393 $ same as the diode cascode
 XAOP gop qop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBOP gop nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -103,8 +95,7 @@ XJN1 jn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.
 XJN2 inn vcp jn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XBN1 bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ Ib 16 uA, sets gm of the cascode
 XBN2 yn vcp bn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
-vbrk_fvfn yn ymn 0
-XM1N inn ymn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 32 uA at gm/ID 18, gate 0.73 V at 52 uA ss cold
+XM1N inn yn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 32 uA at gm/ID 18, gate 0.73 V at 52 uA ss cold
 XMCN yn vfvf inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ weak inversion at 16 uA for Vds headroom
 
 * side n: sample switch and memory
@@ -115,8 +106,7 @@ XM3N on gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6
 XM10N dn gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ cross copy
 
 * side n: regulated cascode of the cross copy
-vbrk_casn dn dan 0
-XAN kn dan vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 2 uA, Vgs equals VX
+XAN kn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 2 uA, Vgs equals VX
 XALN1 aln ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
 XALN2 kn vcp aln vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKN qn kn dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ low Vgs keeps the amplifier load in saturation
@@ -131,14 +121,12 @@ XKEN cpn kn en vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 
 * The diode and output mains have their drains held by a PMOS amplifier at 0.5 uA, so they see one Vsd
 * even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
 XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 10, L=2 for low DIBL
-vbrk_qdn gdn gdnm 0
-XQDN2 qn gdnm qsn qsn sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393
+XQDN2 qn gdn qsn qsn sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393
 XADN gdn qsn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, its Vsg sets the main Vsd
 XBDN gdn nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
 XCGDN gdn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XQON1 qon qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-vbrk_qon gon gonm 0
-XQON2 op gonm qon qon sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393
+XQON2 op gon qon qon sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393
 XAON gon qon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBON gon nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
