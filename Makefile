@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gmid check test signoff convert clean
+.PHONY: all rtl gmid check test signoff convert crossings clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ signoff: all
 # one conversion run at typical: sixteen inputs and their codes
 convert: all
 	$(SIGNOFF) sim signoff/kokiva.toml conv --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
