@@ -1,6 +1,7 @@
 * mem: held output of kok_mem against twice its input, two cells ping-ponging at 5 MHz
 
 .include $ROOT/netlist/kok_mem.spice
+.include $ROOT/netlist/kok_cmp.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -30,16 +31,19 @@ riba iba vss 20meg
 ibb ibb vss 8u
 ribb ibb vss 20meg
 
-* comparator legs
-* Four 25 kOhm legs from a diode-connected NMOS, as the comparator terminates the copies.
-ioff vdd voff 40u
-xnoff voff voff vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vlap voff lap 0
-vlan voff lan 0
-xlap lap cpa_p vss sky130_fd_pr__res_high_po_0p35 l=24
-xlan lan cpa_n vss sky130_fd_pr__res_high_po_0p35 l=24
-xlbp voff cpb_p vss sky130_fd_pr__res_high_po_0p35 l=24
-xlbn voff cpb_n vss sky130_fd_pr__res_high_po_0p35 l=24
+* comparator
+* The copies end in the comparator's own legs, through ammeters on A's pins. It never strobes here.
+xcmp vdd vss lap lan cpb_p cpb_n ibc cmp_lo cmp_hi cmp_hi cmp_lo dhi dlo kok_cmp
+vlap lap cpa_p 0
+vlan lan cpa_n 0
+xlhi dhib dhi vdd vss kok_cmp_inv
+xllo dlob dlo vdd vss kok_cmp_inv
+ibc ibc vss 8u
+ribc ibc vss 80meg
+vcmphi cmp_hi_src vss {vdd}
+vcmplo cmp_lo_src vss 0
+rcmphi cmp_hi_src cmp_hi 300
+rcmplo cmp_lo_src cmp_lo 300
 
 * phases
 * A samples in even cycles and holds into B in odd cycles. B samples in odd cycles and always
