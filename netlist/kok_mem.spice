@@ -4,146 +4,144 @@
 
 * local bias
 * The line is taken straight into the unit diode, so the pin sits at vdd - Vsg.
-XPB1 nb1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ unit source, 8 uA at gm/ID 8
-XPB2 ibias vcp nb1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ unit cascode
+XPB1 nb1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit source, 8 uA, l=4 for matching of every J source
+XPB2 ibias vcp nb1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit cascode
 
 * PMOS cascode gate
 * XLF is left without a cascode so that the bias cannot rest with vcp at vdd.
-XLF nl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
+XLF nl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XLN nl nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS bias for the sinks below
 XLS vcp nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLD vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/9 of the cascode density, unit Vsd 0.31 to 0.38 V over corners
 
 * VX replica and the cascode gate vfvf
-XVF1 vf1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
+XVF1 vf1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XVF2 vfvf vcp vf1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XVFT vfvf vfvf vfw vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ drops the replica cascode to the Vds of the input cascode
+XVFT vfvf vfvf vfw vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drops the replica cascode to the Vds of the input cascode
 XVFC vfw vfvf vxr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the input cascode
-XVFA vxr vxr vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ copy of the cascode amplifier
+XVFA vxr vxr vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of the cascode amplifier
 
 * local dump
-XDJ1 dj ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 8 uA
-XDJ2 dump vcp dj vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XDB1 db ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ 16 uA, cascode gm against the load of both outputs
-XDB2 yd vcp db vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
-XDM dump yd vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3 $ half the input diode, 16 uA
-XDC yd vfvf dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ same as the input cascode
+XDJ1 dj ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8 uA
+XDJ2 dump vcp dj vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDB1 db ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 16 uA, cascode gm against the load of both outputs
+XDB2 yd vcp db vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XDM dump yd vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half the input diode, 16 uA
+XDC yd vfvf dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ same as the input cascode
 
 * common-mode feedback
-XCSP cm yp vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/8 sense copy
-XCSN cm yn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/8 sense copy
-XCR1 cr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ reference, 8 uA
-XCR2 cm vcp cr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XCN va cm vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=18.6 as=18.6 pd=130 ps=130 $ 8 uA at the density of the cascode amplifier, so cm sits at VX
-XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XCAP cap va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ adjusted part of J, 8 uA
-XCBP inp vcp cap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ keeps the input node from loading the CMFB output
-XCAN can va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ adjusted part of J, 8 uA
-XCBN inn vcp can vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ keeps the input node from loading the CMFB output
+XCSP cm yp vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/8 sense copy
+XCSN cm yn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/8 sense copy
+XCR1 cr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ reference, 8 uA
+XCR2 cm vcp cr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCN va cm vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 8 uA at the density of the cascode amplifier, so cm sits at VX
+XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCAP cap va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ adjusted part of J, 8 uA
+XCBP inp vcp cap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the input node from loading the CMFB output
+XCAN can va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ adjusted part of J, 8 uA
+XCBN inn vcp can vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the input node from loading the CMFB output
 
 * side p: input FVF
-XJP1 jp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fixed part of J, 8 uA
-XJP2 inp vcp jp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XBP1 bp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ Ib 16 uA, sets gm of the cascode
-XBP2 yp vcp bp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
-XM1P inp yp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 32 uA at gm/ID 18, gate 0.73 V at 52 uA ss cold
-XMCP yp vfvf inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ weak inversion at 16 uA for Vds headroom
+XJP1 jp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ fixed part of J, 8 uA
+XJP2 inp vcp jp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBP1 bp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ Ib 16 uA, sets gm of the cascode
+XBP2 yp vcp bp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM1P inp yp vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 32 uA at gm/ID 18, 160 um2 for matching
+XMCP yp vfvf inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ weak inversion at 16 uA for Vds headroom
 
 * side p: sample switch and memory
 XSWP yp s gp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for overdrive at ss cold, narrow for low charge
 XDUP gp sb gp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-width dummy
-XCMP gp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ memory capacitance, about 1.3 pF
-XM3P op gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ matches the input diode
-XM10P dp gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ cross copy
+XM3P op gp vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches the input diode
+XM10P dp gp vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ cross copy
 
 * side p: regulated cascode of the cross copy
-XAP kp dp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 2 uA, Vgs equals VX
-XALP1 alp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
+XAP kp dp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2 uA, Vgs equals VX
+XALP1 alp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XALP2 kp vcp alp vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XKP qp kp dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ low Vgs keeps the amplifier load in saturation
+XKP qp kp dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vgs keeps the amplifier load in saturation
 XCKP kp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
 
 * side p: comparator copy, half of the memory current
-XM11P ep gp mp vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ two memory-sized devices in series, 16 uA from 80 um2
-XM12P mp gp vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=9 ad=13.1 as=13.1 pd=95.2 ps=95.2 $ one finger more, trims the copy common mode
-XKEP cpp kp ep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of the cross cascode, holds the copy drain at VX
+XM11P ep gp mp vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ two memory-sized devices in series, 16 uA from 80 um2
+XM12P mp gp vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ one finger more, trims the copy common mode
+XKEP cpp kp ep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the cross cascode, holds the copy drain at VX
 
 * side p: cross mirror into the other output and the other copy
 * The diode and output mains have their drains held by a PMOS amplifier at 0.5 uA, so they see one Vsd
 * even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
-XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 10, L=2 for low DIBL
-XQDP2 qp gdp qsp qsp sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393 $ own well tied to its source and low density, so its gate stays above vss at ss -40 C
+XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 32 uA at gm/ID 10, L=2 for low DIBL
+XQDP2 qp gdp qsp qsp sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2 $ own well tied to its source and low density, so its gate stays above vss at ss -40 C
 XADP gdp qsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, its Vsg sets the main Vsd
 XBDP gdp nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
 XCGDP gdp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XQOP1 qop qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-XQOP2 on gop qop qop sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393 $ same as the diode cascode
+XQOP1 qop qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+XQOP2 on gop qop qop sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2 $ same as the diode cascode
 XAOP gop qop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBOP gop nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
 * takes microseconds to recover, and the copy only needs about 1 %.
-XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101 $ half output, 16 uA into the other copy
-XQCP2 cpn vcp qcp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ plain cascode at the unit cascode density
+XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=8 ad=7.25 as=9.062 pd=52.32 ps=65.4 $ half output, 16 uA into the other copy
+XQCP2 cpn vcp qcp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ plain cascode at a quarter of the unit density, for headroom at the top of the leg
 
 * side p: output steering
-XSOP op drv outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 0.8 mV at 32 uA
-XSDP op drvb dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+XSOP op drv outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 0.8 mV at 32 uA
+XSDP op drvb dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * side n: input FVF
-XJN1 jn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fixed part of J, 8 uA
-XJN2 inn vcp jn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XBN1 bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ Ib 16 uA, sets gm of the cascode
-XBN2 yn vcp bn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
-XM1N inn yn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 32 uA at gm/ID 18, gate 0.73 V at 52 uA ss cold
-XMCN yn vfvf inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 $ weak inversion at 16 uA for Vds headroom
+XJN1 jn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ fixed part of J, 8 uA
+XJN2 inn vcp jn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBN1 bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ Ib 16 uA, sets gm of the cascode
+XBN2 yn vcp bn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM1N inn yn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 32 uA at gm/ID 18, 160 um2 for matching
+XMCN yn vfvf inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ weak inversion at 16 uA for Vds headroom
 
 * side n: sample switch and memory
 XSWN yn s gn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for overdrive at ss cold, narrow for low charge
 XDUN gn sb gn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-width dummy
-XCMN gn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ memory capacitance, about 1.3 pF
-XM3N on gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ matches the input diode
-XM10N dn gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ cross copy
+XM3N on gn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches the input diode
+XM10N dn gn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ cross copy
 
 * side n: regulated cascode of the cross copy
-XAN kn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 2 uA, Vgs equals VX
-XALN1 aln ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter unit, 2 uA
+XAN kn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2 uA, Vgs equals VX
+XALN1 aln ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XALN2 kn vcp aln vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XKN qn kn dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ low Vgs keeps the amplifier load in saturation
+XKN qn kn dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vgs keeps the amplifier load in saturation
 XCKN kn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
 
 * side n: comparator copy, half of the memory current
-XM11N en gn mn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ two memory-sized devices in series, 16 uA from 80 um2
-XM12N mn gn vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=9 ad=13.1 as=13.1 pd=95.2 ps=95.2 $ one finger more, trims the copy common mode
-XKEN cpn kn en vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of the cross cascode, holds the copy drain at VX
+XM11N en gn mn vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ two memory-sized devices in series, 16 uA from 80 um2
+XM12N mn gn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ one finger more, trims the copy common mode
+XKEN cpn kn en vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the cross cascode, holds the copy drain at VX
 
 * side n: cross mirror into the other output and the other copy
 * The diode and output mains have their drains held by a PMOS amplifier at 0.5 uA, so they see one Vsd
 * even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
-XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201 $ 32 uA at gm/ID 10, L=2 for low DIBL
-XQDN2 qn gdn qsn qsn sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393
+XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 32 uA at gm/ID 10, L=2 for low DIBL
+XQDN2 qn gdn qsn qsn sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
 XADN gdn qsn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, its Vsg sets the main Vsd
 XBDN gdn nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
 XCGDN gdn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XQON1 qon qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=27.8 as=27.8 pd=201 ps=201
-XQON2 op gon qon qon sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=55.7 as=55.7 pd=393 ps=393
+XQON1 qon qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+XQON2 op gon qon qon sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
 XAON gon qon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBON gon nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
 * takes microseconds to recover, and the copy only needs about 1 %.
-XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.9 as=13.9 pd=101 ps=101 $ half output, 16 uA into the other copy
-XQCN2 cpp vcp qcn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2 $ plain cascode at the unit cascode density
+XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=8 ad=7.25 as=9.062 pd=52.32 ps=65.4 $ half output, 16 uA into the other copy
+XQCN2 cpp vcp qcn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ plain cascode at a quarter of the unit density, for headroom at the top of the leg
 
 * side n: output steering
-XSON on drv outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3 $ 0.8 mV at 32 uA
-XSDN on drvb dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+XSON on drv outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 0.8 mV at 32 uA
+XSDN on drvb dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * compensation
-XCYP yp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCYN yn vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCYP yp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCYN yn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCYD yd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * estimated wire loads
 cwvfvf vfvf vss 5f
