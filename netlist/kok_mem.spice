@@ -35,10 +35,10 @@ XCSN cm yn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58
 XCR1 cr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ reference, 8 uA
 XCR2 cm vcp cr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCN va cm vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 8 uA at the density of the cascode amplifier, so cm sits at VX
-XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XCAP cap va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ adjusted part of J, 8 uA
+XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCAP cap va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ adjusted part of J, 8 uA
 XCBP inp vcp cap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the input node from loading the CMFB output
-XCAN can va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ adjusted part of J, 8 uA
+XCAN can va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ adjusted part of J, 8 uA
 XCBN inn vcp can vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the input node from loading the CMFB output
 
 * side p: input FVF
@@ -63,8 +63,7 @@ XKP qp kp dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20
 XCKP kp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
 
 * side p: comparator copy, half of the memory current
-XM11P ep gp mp vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ two memory-sized devices in series, 16 uA from 80 um2
-XM12P mp gp vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ one finger more, trims the copy common mode
+XM11P ep gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half a memory device, the same fingers and length
 XKEP cpp kp ep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the cross cascode, holds the copy drain at VX
 
 * side p: cross mirror into the other output and the other copy
@@ -82,7 +81,7 @@ XBOP gop nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
 * takes microseconds to recover, and the copy only needs about 1 %.
-XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=8 ad=7.25 as=9.062 pd=52.32 ps=65.4 $ half output, 16 uA into the other copy
+XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ half output, 16 uA into the other copy
 XQCP2 cpn vcp qcp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ plain cascode at a quarter of the unit density, for headroom at the top of the leg
 
 * side p: output steering
@@ -111,8 +110,7 @@ XKN qn kn dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20
 XCKN kn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
 
 * side n: comparator copy, half of the memory current
-XM11N en gn mn vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ two memory-sized devices in series, 16 uA from 80 um2
-XM12N mn gn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ one finger more, trims the copy common mode
+XM11N en gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half a memory device, the same fingers and length
 XKEN cpn kn en vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of the cross cascode, holds the copy drain at VX
 
 * side n: cross mirror into the other output and the other copy
@@ -130,7 +128,7 @@ XBON gon nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
 * takes microseconds to recover, and the copy only needs about 1 %.
-XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=8 ad=7.25 as=9.062 pd=52.32 ps=65.4 $ half output, 16 uA into the other copy
+XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ half output, 16 uA into the other copy
 XQCN2 cpp vcp qcn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ plain cascode at a quarter of the unit density, for headroom at the top of the leg
 
 * side n: output steering
@@ -141,7 +139,7 @@ XSDN on drvb dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7
 XCYP yp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCYN yn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCYD yd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * estimated wire loads
 cwvfvf vfvf vss 5f
