@@ -16,7 +16,7 @@ xpv0 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=12
 xpv1 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA
 xpv2 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA
 xpv3 pv vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA
-xpvc voff ibias pv vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=8 ad=74.2 as=74.2 pd=516 ps=516 $ cascode
+xpvc voff ibias pv vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=8 ad=37.12 as=46.4 pd=258.3 ps=322.9 $ cascode
 * upper reference source, 4 uA into ra
 xpr0 pr vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit
 xprc ra ibias pr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode
@@ -33,7 +33,7 @@ xnrc rb vnc nr vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 xnr0 nr vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xnb0, 0.6 % mismatch
 
 * voff diode
-xnv voff voff vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3 $ strong inversion at 64 uA, voff near 0.96 V at tt, tracks the lvt pairs
+xnv voff voff vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ strong inversion at 64 uA, voff near 0.96 V at tt, tracks the lvt pairs
 
 * legs, 25 kOhm: 16 uA full scale gives 0.4 V
 xrap voff cpa_p vss sky130_fd_pr__res_high_po_0p35 l=24
