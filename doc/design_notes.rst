@@ -74,6 +74,45 @@ Copy cascode that railed.
   -3.98 uA for a residue of -13.94 uA at the next strobe and the conversion ran out of range. The copy
   only needs about 1 % accuracy, so it now has a plain cascode on the tracking bias vcp.
 
+Offset and gain spread from mismatch.
+  The memmatch bench (30 samples at tt) first gave an output offset sigma of 1.02 uA and a gain sigma
+  of 0.785 %. J sources of 16 times the area alone left 0.68 uA, because the memory devices and the
+  PMOS cross mirror carry all of J and their current error reaches the output as J times that error.
+  The bias mains now run at l = 4 with four times the width, the CMFB adjust devices at 16/3 and the
+  memory devices at 80/2, four times the area at the same W/L. At tt this gives 0.419 uA and 0.376 %
+  (3 sigma 1.26 uA and 1.13 %), so both matching rows still miss.
+
+Gain spread against settling.
+  The gain sigma halved for four times the memory area (0.785 to 0.376 %), as expected from the
+  square root. Meeting 0.6 % at 3 sigma would need about 14 times the first area, near 560 um2 a
+  device and over 8 pF on the memory gate, while the first full-scale step at ff, 125 C already
+  settles to 13 nA only because the copy was made smaller (it read 66.9 nA with the larger copy, that
+  is 280 um2 more gate). We stop at four times and leave the rest to the planned gain calibration
+  through the redundant digit. Eight times the area was not simulated.
+
+Common-mode step at the start of each sample.
+  The cell sees the mirror's common mode only while it samples, so in the Icm = +4 uA case every
+  sample starts with a 4 uA common-mode step. The two diodes (48 and 16 uA at x = 16 uA) answer it at
+  different speeds while the CMFB settles, which leaves a differential error. With the larger memory
+  devices this frame read 75 nA at tt. The memory MIM capacitors went (the gates now hold about 2 pF),
+  the Y capacitors went from 28 to 22 um, and the CMFB capacitor from 30 to 24 um, which moves the
+  CMFB crossover from 2.6 to 3.4 MHz at 64 degrees (own AC deck at tt, not the stab bench). The frame
+  now reads 31.5 nA at tt.
+
+Copy ratio across corners.
+  With l = 2 memory devices the two-device series copy read 1.2 % high at tt and 12 % high at ff,
+  125 C. The copy is now one device with half the memory device's fingers at its length, exact by
+  construction, and it takes 280 um2 off the memory gate. The PMOS half still reads about 9 % high at
+  ff, 125 C, because its main sits at another Vsd than the mirror diode there. A copy cascode on the
+  diode cascode's gate (gdp) brought the copy within 0.4 % at ff, but the first full-scale step then
+  read 428 nA off, because the copy cascode entering triode kicked the 0.5 uA amplifier's node. That
+  change was taken back.
+
+Copy cascode out of saturation at low supply.
+  At ss, 1.62 V, 125 C the copy cascode (12/0.5 at 16 uA) sat at 54 mV of Vsd against 414 mV of
+  Vdsat and the copy read 11.8 % low. It is now 48/0.5, a quarter of the unit cascode density, which
+  lowers its Vsg and gives the main more room.
+
 Comparator pair
 ---------------
 

@@ -52,6 +52,7 @@ XMCP yp vfvf inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=
 * side p: sample switch and memory
 XSWP yp s gp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for overdrive at ss cold, narrow for low charge
 XDUP gp sb gp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half-width dummy
+* The gates on gp (about 2 pF) hold the sample, so no MIM capacitor is added there.
 XM3P op gp vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matches the input diode
 XM10P dp gp vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ cross copy
 
