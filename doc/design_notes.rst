@@ -96,8 +96,10 @@ Common-mode step at the start of each sample.
   different speeds while the CMFB settles, which leaves a differential error. With the larger memory
   devices this frame read 75 nA at tt. The memory MIM capacitors went (the gates now hold about 2 pF),
   the Y capacitors went from 28 to 22 um, and the CMFB capacitor from 30 to 24 um, which moves the
-  CMFB crossover from 2.6 to 3.4 MHz at 64 degrees (own AC deck at tt, not the stab bench). The frame
-  now reads 31.5 nA at tt.
+  CMFB crossover from 2.6 to 3.4 MHz at 64 degrees (own AC deck at tt, not the stab bench). The held
+  error is now 31.5 nA at tt, 34.6 nA at ss and 20.0 nA at ff, and 24.1, 38.9 and 50.3 nA at ff 1.62 V
+  125 C, ss 1.98 V -40 C and ss 1.98 V 125 C (72 to 77 nA before). At ss, 1.62 V, 125 C it is 50.5 nA,
+  so the 45 nA kept for extraction is not reached at two crossings.
 
 Copy ratio across corners.
   With l = 2 memory devices the two-device series copy read 1.2 % high at tt and 12 % high at ff,
