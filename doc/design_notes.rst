@@ -113,7 +113,9 @@ Copy ratio across corners.
 Copy cascode out of saturation at low supply.
   At ss, 1.62 V, 125 C the copy cascode (12/0.5 at 16 uA) sat at 54 mV of Vsd against 414 mV of
   Vdsat and the copy read 11.8 % low. It is now 48/0.5, a quarter of the unit cascode density, which
-  lowers its Vsg and gives the main more room.
+  lowers its Vsg and gives the main more room. The copy gain error over the full +/-16 uA there is now
+  -9.0 %, because the leg top at full scale is still above what two PMOS devices leave at 1.62 V. The
+  decisions only need the copy near +/-4 uA.
 
 Comparator pair
 ---------------
