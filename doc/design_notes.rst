@@ -115,7 +115,7 @@ Copy cascode out of saturation at low supply.
   Vdsat and the copy read 11.8 % low. It is now 48/0.5, a quarter of the unit cascode density, which
   lowers its Vsg and gives the main more room. The copy gain error over the full +/-16 uA there is now
   -9.0 %, because the leg top at full scale is still above what two PMOS devices leave at 1.62 V. The
-  decisions only need the copy near +/-4 uA.
+  thresholds at this crossing were not simulated (cmp runs at tt, ss and ff only).
 
 Comparator pair
 ---------------
