@@ -80,7 +80,9 @@ Offset and gain spread from mismatch.
   PMOS cross mirror carry all of J and their current error reaches the output as J times that error.
   The bias mains now run at l = 4 with four times the width, the CMFB adjust devices at 16/3 and the
   memory devices at 80/2, four times the area at the same W/L. At tt this gives 0.419 uA and 0.376 %
-  (3 sigma 1.26 uA and 1.13 %), so both matching rows still miss.
+  (3 sigma 1.26 uA and 1.13 %), so both matching rows still miss. The mean +/- 3 sigma bounds are
+  -1.34 to 1.17 uA and -1.22 to 1.03 % at tt, -1.62 to 1.41 uA and -1.47 to 1.18 % at ss, and -1.34
+  to 1.19 uA and -1.81 to 1.73 % at ff.
 
 Gain spread against settling.
   The gain sigma halved for four times the memory area (0.785 to 0.376 %), as expected from the
@@ -138,6 +140,13 @@ Voff starved again in the converter.
 Preamplifier gain at the threshold.
   Plain pairs are fully steered by the 0.2 V that the threshold puts on the reference pair, so they lose
   gain exactly where the decision is made. Split-tail pairs with 145 kOhm degeneration stay linear there.
+
+Thresholds spread by the copy path.
+  With 30 samples at tt the thresholds spread to 2.45..5.62 uA and -5.78..-2.49 uA (mean +/- 3 sigma),
+  of which the comparator itself was 0.11 uA sigma. The copy carries half of J from each side, so the
+  J sources' mismatch and the series copy devices set the spread. After the memory cell's matching
+  changes (larger J mains, a half-size copy at the memory geometry) the same run gives 3.14..4.96 uA
+  and -4.68..-3.38 uA at tt.
 
 Clock generator and sequencer
 -----------------------------
