@@ -146,7 +146,9 @@ Thresholds spread by the copy path.
   of which the comparator itself was 0.11 uA sigma. The copy carries half of J from each side, so the
   J sources' mismatch and the series copy devices set the spread. After the memory cell's matching
   changes (larger J mains, a half-size copy at the memory geometry) the same run gives 3.14..4.96 uA
-  and -4.68..-3.38 uA at tt.
+  and -4.68..-3.38 uA at tt. At ff, 125 C (20 samples) they are 2.94..4.45 uA and -4.23..-3.09 uA,
+  pulled inward by the copy's PMOS half, which reads about 9 % high there. The 30-sample run at ss had
+  not finished when this was written (19 samples gave 3.21..5.03 uA and -4.87..-3.37 uA).
 
 Clock generator and sequencer
 -----------------------------
