@@ -2,14 +2,30 @@
 
 .subckt kok_mdac vdd vss iinp iinn a_p a_n b_p b_n dump ibias dhi dlo load toa tob ina inab qhi qlo
 
-* local PMOS diode, high-swing cascode
+* local PMOS diode
+* Each main that sets the full scale has its drain held by a PMOS amplifier at 0.5 uA, so the diode and
+* every output see one Vsd by construction. A plain high-swing cascode on the diode side leaves
+* saturation at ff 125 C, where the lvt threshold is near 0.15 V.
 * lvt, l=2 at 0.5 uA/um (gm/ID 8.6 at tt) keeps vsg at 0.83 V at ss -40 C
 XMPD kd ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMPDC ibias vcp kd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* own well tied to its source, so its gate stays above vss at ss -40 C
+XMPDC ibias gd kd kd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
+* weak inversion, its Vsg sets the main Vsd
+XAD gd kd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBD gd nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGD gd vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* drain amplifier bias
+* The quarter unit has no cascode, so the amplifier loads cannot rest off.
+XMPL nl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNL nl nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS diode from a PMOS copy
 XMP1 k1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMP1C n1 vcp k1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMP1C n1 g1 k1 k1 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
+XA1 g1 k1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB1 g1 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * l=2 at 0.8 uA/um, gm/ID near 16
 XMN1C n1 vcn k2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMN1 k2 n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -24,9 +40,15 @@ XMPW vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58
 
 * source unit, 16 uA
 XMPS1 ks1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMPS1C psrc vcp ks1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMPS1C psrc gs1 ks1 ks1 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
+XAS1 gs1 ks1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBS1 gs1 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGS1 gs1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XMPS2 ks2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMPS2C psrc vcp ks2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMPS2C psrc gs2 ks2 ks2 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.6 ps=65.2
+XAS2 gs2 ks2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBS2 gs2 nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGS2 gs2 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * sink unit, 16 uA
 XMNS1 kn1 n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -42,7 +64,7 @@ XMPJ1C dump vcp kj1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=
 XMPJ2 kj2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMPJ2C dump vcp kj2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 * gm/ID near 15 at 8 uA
-XMCD yd vfvf dump vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMCD yd vfvf dump vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * 24 uA nominal, 8 to 40 uA with the input common mode in the dump
 XM1D dump yd vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 * Y is the dominant pole: the dump node carries the mirror model's 0.5 pF in nine cycles of ten
@@ -51,7 +73,7 @@ XCY yd vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * VX replica
 XMPR kr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMPRC vfvf vcp kr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XMRC vfvf vfvf xr vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMRC vfvf vfvf xr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * sets VX at the memory cells' level: the density of their cascode amplifier, 0.125 uA/um
 XMRA xr xr vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=18.6 as=18.6 pd=130 ps=130
 
