@@ -70,6 +70,7 @@ echo "ref_share_pct = $&share_pct"
 * d = +1 and -1 into cell A (cases 1, 2), then into cell B (3, 4)
 set worst = 0
 set worst_cm = 0
+set fs_sum = 0
 foreach case 1 2 3 4
   let cell_a = $case lt 3
   let digit = ($case eq 1) | ($case eq 3)
@@ -93,6 +94,8 @@ foreach case 1 2 3 4
   let err_pct = 100 * (fs_ua / (2 * $reference) - 1)
   let cm_ua = source_ua - sink_ua
   echo "case $case: sink $&sink_ua uA, source $&source_ua uA, full scale $&fs_ua uA, error $&err_pct %"
+  let fs_total = $fs_sum + fs_ua
+  set fs_sum = $&fs_total
   if abs(err_pct) > abs($worst)
     set worst = $&err_pct
   end
@@ -114,6 +117,8 @@ op
 let line_ro_mohm = 0.1 / abs(i(vline) - $low_current) / 1e6
 echo "line_ro_mohm = $&line_ro_mohm"
 
+let fs_mean = $fs_sum / 4
+echo "fs_ua = $&fs_mean"
 echo "fs_err_pct = $worst"
 echo "fs_cm_ua = $worst_cm"
 .endc

@@ -96,6 +96,24 @@ Preamplifier gain at the threshold.
   Plain pairs are fully steered by the 0.2 V that the threshold puts on the reference pair, so they lose
   gain exactly where the decision is made. Split-tail pairs with 145 kOhm degeneration stay linear there.
 
+MDAC and bias tree
+------------------
+
+Full scale 1.2 % high at ff 125 C.
+  The diode-side cascode of the MDAC's PMOS mirror sat at 76 mV of Vsd against 239 mV of Vdsat, because
+  the lvt threshold near 0.15 V leaves less than a cascode Vdsat between the diode's gate and the main's
+  drain. The diode main then ran at 0.36 V of Vsd against 0.44 V for the outputs, and the full scale
+  was 16.33 uA against twice the 8.07 uA reference (+1.22 %, mdac bench). Each main that sets the full
+  scale (diode, NMOS copy, both source units) now has its drain held by a PMOS amplifier of one size at
+  0.6 uA, so all of them see one Vsd (0.289 V at ff 125 C, 0.727 V at ss -40 C). The error is now
+  -0.03 to -0.09 % at tt, ss, ff and the three crossings.
+
+VX replica cascode in triode.
+  The replica's PMOS cascode had 47 mV of Vsd against 157 mV of Vdsat at ss -40 C, because vfvf sat a
+  regular NMOS Vgs above VX. The follower and its replica are now lvt devices of the same size, which
+  lowers vfvf by about 0.13 V and leaves the cascode at least 27 mV of margin at every corner and
+  crossing.
+
 Clock generator and sequencer
 -----------------------------
 
