@@ -114,6 +114,15 @@ VX replica cascode in triode.
   lowers vfvf by about 0.13 V and leaves the cascode at least 27 mV of margin at every corner and
   crossing.
 
+Top transition read from the wrong frames.
+  topshift placed its inputs around a fixed 15.844 uA and read each code 3.5 ns before valid rose, so
+  it printed the previous frame's code, and at ff the full-scale error moved the transition out of
+  reach. The bench now measures the MDAC full scale at 1.62 V and 1.98 V with the mdac deck first, and
+  reads codes 20 ns after valid rises. Its first run put the inputs 30 nA either side of the expected
+  transition, but a frame only shows the transition while d7 = +1, which needs x no more than 31 nA
+  below it, and the cells put the transition 40 nA above the full-scale estimate at tt. Only one frame
+  at each supply counted (shift 39.9 nA at tt, -40 C), so both inputs now sit 20 and 60 nA above it.
+
 Clock generator and sequencer
 -----------------------------
 

@@ -16,8 +16,10 @@ FRAMES = {1.62: (1, 2), 1.98: (4, 5)}
 FRAME_START_S = 1.6e-6
 FRAME_S = 2.0e-6
 CYCLE_S = 200e-9
-# the input sits half a frame of margin either side of the expected transition
-INPUT_OFFSET_UA = 0.030
+# A frame reads the transition only while d7 = +1 and r7 + FS/4 is within the window, that is from
+# about 31 nA below the transition (r6 at the 4 uA threshold) to 78 nA above it. The cells' gain error
+# puts the transition above the full-scale estimate (40 nA at tt), so both inputs sit above it.
+INPUT_OFFSETS_UA = (0.020, 0.060)
 # r7 + FS/4 must stay where the comparator copy is linear
 WINDOW_UA = 10.0
 REFERENCE_LEG_UA = 4.0
@@ -32,8 +34,8 @@ def transition_ua(full_scale_ua):
 
 
 def inputs_ua(full_scale_ua):
-    centre = transition_ua(full_scale_ua)
-    return centre - INPUT_OFFSET_UA, centre + INPUT_OFFSET_UA
+    expected = transition_ua(full_scale_ua)
+    return tuple(expected + offset for offset in INPUT_OFFSETS_UA)
 
 
 def value_at(columns, name, at):
