@@ -41,6 +41,8 @@ clv valid 0 10f
 .control
 set num_threads=1
 option klu
+* reltol 1e-3 moved the shift by 0.02 nA against 1e-4 on the same inputs (tt, -40 C) in 60 % of the time
+option reltol=1e-3
 save v(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.cpa_p) v(xdut.cpa_n) v(xdut.cpb_p) v(xdut.cpb_n) v(xdut.xcmp.ra) v(xdut.xcmp.rb)
 tran 10n 13.6u 0 1n
