@@ -75,7 +75,7 @@ XMPR kr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32
 XMPRC vfvf vcp kr vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XMRC vfvf vfvf xr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * sets VX at the memory cells' level: the density of their cascode amplifier, 0.125 uA/um
-XMRA xr xr vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=18.6 as=18.6 pd=130 ps=130
+XMRA xr xr vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.9 pd=65.2 ps=97.7
 
 * digit latch
 xlathi dhi load vss vss vdd vdd qhi sky130_fd_sc_hd__dlxtp_1
