@@ -3,7 +3,7 @@
 .subckt kok_mdac vdd vss iinp iinn a_p a_n b_p b_n dump ibias dhi dlo load toa tob ina inab qhi qlo
 
 * local PMOS diode
-* Each main that sets the full scale has its drain held by a PMOS amplifier at 0.5 uA, so the diode and
+* Each main that sets the full scale has its drain held by a PMOS amplifier at 0.6 uA, so the diode and
 * every output see one Vsd by construction. A plain high-swing cascode on the diode side leaves
 * saturation at ff 125 C, where the lvt threshold is near 0.15 V.
 * lvt, l=2 at 0.5 uA/um (gm/ID 8.6 at tt) keeps vsg at 0.83 V at ss -40 C
@@ -30,7 +30,7 @@ XCG1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XMN1C n1 vcn k2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMN1 k2 n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* cascode gates
+* cascode gates of the NMOS mirror and the dump branches
 * weak diodes at about 4 uA/um put each main device one vdsat plus 50 mV below its cascode
 * XMP3 has no cascode and XMN2 mirrors its diode, so vcp cannot rest at vdd with every cascode off.
 XMP3 vcn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
