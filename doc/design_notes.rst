@@ -106,7 +106,8 @@ Full scale 1.2 % high at ff 125 C.
   was 16.33 uA against twice the 8.07 uA reference (+1.22 %, mdac bench). Each main that sets the full
   scale (diode, NMOS copy, both source units) now has its drain held by a PMOS amplifier of one size at
   0.6 uA, so all of them see one Vsd (0.289 V at ff 125 C, 0.727 V at ss -40 C). The error is now
-  -0.03 to -0.09 % at tt, ss, ff and the three crossings.
+  -0.03 to -0.09 % at tt, ss, ff and the three crossings, and conv at ff reads 247 for 248 and 9 for 8
+  (1 LSB, was 3).
 
 VX replica cascode in triode.
   The replica's PMOS cascode had 47 mV of Vsd against 157 mV of Vdsat at ss -40 C, because vfvf sat a
