@@ -124,7 +124,7 @@ Top transition read from the wrong frames.
   below it, and the cells put the transition 40 nA above the full-scale estimate at tt. Only one frame
   at each supply counted (shift 39.9 nA at tt, -40 C), so both inputs now sit 20 and 60 nA above it.
   At tt every frame then counts at both temperatures, codes 254 and 255 fall on the side that the
-  residue gives, and the shift is 41.7 nA at -40 C and 39.8 nA at 125 C.
+  residue gives, and the shift is 41.7 nA at -40 C and 39.8 nA at 125 C (ff: 40.2 and 35.7 nA).
 
 Clock generator and sequencer
 -----------------------------
