@@ -150,6 +150,36 @@ Thresholds spread by the copy path.
   pulled inward by the copy's PMOS half, which reads about 9 % high there. The 30-sample run at ss had
   not finished when this was written (19 samples gave 3.21..5.03 uA and -4.87..-3.37 uA).
 
+MDAC and bias tree
+------------------
+
+Full scale 1.2 % high at ff 125 C.
+  The diode-side cascode of the MDAC's PMOS mirror sat at 76 mV of Vsd against 239 mV of Vdsat, because
+  the lvt threshold near 0.15 V leaves less than a cascode Vdsat between the diode's gate and the main's
+  drain. The diode main then ran at 0.36 V of Vsd against 0.44 V for the outputs, and the full scale
+  was 16.33 uA against twice the 8.07 uA reference (+1.22 %, mdac bench). Each main that sets the full
+  scale (diode, NMOS copy, both source units) now has its drain held by a PMOS amplifier of one size at
+  0.6 uA, so all of them see one Vsd (0.289 V at ff 125 C, 0.727 V at ss -40 C). The error is now
+  -0.03 to -0.09 % at tt, ss, ff and the three crossings, and conv at ff reads 247 for 248 and 9 for 8
+  (1 LSB, was 3).
+
+VX replica cascode in triode.
+  The replica's PMOS cascode had 47 mV of Vsd against 157 mV of Vdsat at ss -40 C, because vfvf sat a
+  regular NMOS Vgs above VX. The follower and its replica are now lvt devices of the same size, which
+  lowers vfvf by about 0.13 V and leaves the cascode at least 27 mV of margin at every corner and
+  crossing.
+
+Top transition read from the wrong frames.
+  topshift placed its inputs around a fixed 15.844 uA and read each code 3.5 ns before valid rose, so
+  it printed the previous frame's code, and at ff the full-scale error moved the transition out of
+  reach. The bench now measures the MDAC full scale at 1.62 V and 1.98 V with the mdac deck first, and
+  reads codes 20 ns after valid rises. Its first run put the inputs 30 nA either side of the expected
+  transition, but a frame only shows the transition while d7 = +1, which needs x no more than 31 nA
+  below it, and the cells put the transition 40 nA above the full-scale estimate at tt. Only one frame
+  at each supply counted (shift 39.9 nA at tt, -40 C), so both inputs now sit 20 and 60 nA above it.
+  At tt every frame then counts at both temperatures, codes 254 and 255 fall on the side that the
+  residue gives, and the shift is 41.7 nA at -40 C and 39.8 nA at 125 C (ff: 40.2 and 35.7 nA).
+
 Clock generator and sequencer
 -----------------------------
 
