@@ -2,9 +2,9 @@
 .include netlist/kokiva.spice
 
 .param tframe=2u
-* Frame 0 starts at the clock edge at 1.6 us and only settles the memory gates after reset, so it
-* converts the first input twice. Each input changes in cycle 9 of a frame.
-.param tedge={1.6u+2u+1.85u}
+* The first frame starts at the clock edge at 1.6 us and is judged like every other.
+* Each input changes in cycle 9 of a frame.
+.param tedge={1.6u+1.85u}
 .param icm=0
 
 * supply and reference
@@ -65,25 +65,26 @@ set num_threads=1
 save v(vdd) i(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.s_a) v(xdut.s_b) v(xdut.drv_a) v(xdut.drv_b) v(xdut.ina) v(xdut.toa) v(xdut.tob)
 option klu
-tran 10n 35.6u 0 1n
+tran 10n 33.8u 0 1n
 
-* power over the sixteen judged frames
-meas tran supply_current avg i(vdd) from=3.6u to=35.6u
+* power over the sixteen frames
+meas tran supply_current avg i(vdd) from=1.6u to=33.6u
 let power_mw = -supply_current * v(vdd)[0] * 1e3
 echo "power_mw = $&power_mw"
 
 * sampling-switch falls and the steering changes after them, read by the post script
+* Both switches are closed during reset and blanked at every clock edge, so the edges are counted from the first frame.
 let half = v(vdd)[0] / 2
-meas tran sa_fall_0 when v(xdut.s_a)=$&half fall=1
-meas tran ina_fall_0 when v(xdut.ina)=$&half fall=1
-meas tran drva_rise_1 when v(xdut.drv_a)=$&half rise=1
-meas tran sb_fall_1 when v(xdut.s_b)=$&half fall=1
-meas tran drva_fall_1 when v(xdut.drv_a)=$&half fall=1
-meas tran tob_fall_1 when v(xdut.tob)=$&half fall=1
-meas tran drvb_rise_1 when v(xdut.drv_b)=$&half rise=1
-meas tran sa_fall_2 when v(xdut.s_a)=$&half fall=2
-meas tran toa_fall_2 when v(xdut.toa)=$&half fall=1
-meas tran drvb_fall_2 when v(xdut.drv_b)=$&half fall=1
+meas tran sa_fall_0 when v(xdut.s_a)=$&half fall=1 from=1.6u
+meas tran ina_fall_0 when v(xdut.ina)=$&half fall=1 from=1.6u
+meas tran drva_rise_1 when v(xdut.drv_a)=$&half rise=1 from=1.6u
+meas tran sb_fall_1 when v(xdut.s_b)=$&half fall=1 from=1.6u
+meas tran drva_fall_1 when v(xdut.drv_a)=$&half fall=1 from=1.6u
+meas tran tob_fall_1 when v(xdut.tob)=$&half fall=1 from=1.6u
+meas tran drvb_rise_1 when v(xdut.drv_b)=$&half rise=1 from=1.6u
+meas tran sa_fall_2 when v(xdut.s_a)=$&half fall=2 from=1.6u
+meas tran toa_fall_2 when v(xdut.toa)=$&half fall=1 from=1.6u
+meas tran drvb_fall_2 when v(xdut.drv_b)=$&half fall=1 from=1.6u
 
 * codes on a 10 ns grid for the post script
 set wr_singlescale

@@ -80,9 +80,13 @@ def check_order(figures, vdd):
         ("load ends before the MDAC window", f["load_end_ns"] < f["window_start_ns"]),
         ("no strobe in cycles 0 and 9", max(f["strobe_idle_v"], f["strobe_idle9_v"]) < 0.1 * vdd),
         ("no MDAC current in cycle 8", f["mdac_idle_v"] < 0.1 * vdd),
-        ("switches open during reset", f["reset_switch_v"] < 0.1 * vdd),
+        ("both cells track during reset", f["reset_track_v"] > 0.9 * vdd),
+        ("steering in the dumps during reset", f["reset_steer_v"] < 0.1 * vdd),
+        ("switches open from the release to the first frame", f["release_open_v"] < 0.1 * vdd),
         ("sequencer gives valid and code 128", f["valid_v"] > 0.9 * vdd
          and f["code7_v"] > 0.9 * vdd and f["code6_v"] < 0.1 * vdd),
+        ("first frame after a reset in the non-overlap window gives valid and code 128",
+         f["valid2_v"] > 0.9 * vdd and f["code7_2_v"] > 0.9 * vdd and f["code6_2_v"] < 0.1 * vdd),
     ]
     return [name for name, ok in rules if not ok]
 

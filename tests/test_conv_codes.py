@@ -100,14 +100,24 @@ def test_main_fails_on_a_short_run(tmp_path, monkeypatch, capsys):
     (tmp_path / "conv_codes.txt").write_text(table_text([(0.0, 128), (10.0, 208)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert conv_codes.main() == 1
-    assert "expected 17" in capsys.readouterr().err
+    assert "expected 16" in capsys.readouterr().err
 
 
-def test_main_skips_the_warmup_frame(tmp_path, monkeypatch, capsys):
-    frames = [(-14.9688, 3)] + [((code + 0.25) / 8 - 16, code) for code in range(8, 256, 16)]
+def test_main_judges_the_first_frame(tmp_path, monkeypatch, capsys):
+    frames = [((code + 0.25) / 8 - 16, code) for code in range(8, 256, 16)]
+    frames[0] = (frames[0][0], 3)
     (tmp_path / "conv_codes.txt").write_text(table_text(frames))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert conv_codes.main() == 0
     output = capsys.readouterr().out
-    assert "code_err_lsb = 0" in output
-    assert "code_f01 = 8" in output
+    assert "code_f01 = 3" in output
+    assert "ideal_f01 = 8" in output
+    assert "code_err_lsb = 5" in output
+
+
+def test_main_fails_on_an_extra_frame(tmp_path, monkeypatch, capsys):
+    frames = [(-14.9688, 8)] + [((code + 0.25) / 8 - 16, code) for code in range(8, 256, 16)]
+    (tmp_path / "conv_codes.txt").write_text(table_text(frames))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert conv_codes.main() == 1
+    assert "found 17" in capsys.readouterr().err

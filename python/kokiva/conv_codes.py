@@ -8,7 +8,6 @@ from pathlib import Path
 
 FULL_SCALE_UA = 16.0
 CONVERSIONS = 16
-WARMUP = 1
 INPUT_LOOKBACK_S = 1.0e-6
 BITS = [f"code{bit}" for bit in range(7, -1, -1)]
 
@@ -109,10 +108,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         pairs = conversions(read_table((folder / "conv_codes.txt").read_text()))
-        if len(pairs) != WARMUP + CONVERSIONS:
-            raise MeasurementError(f"expected {WARMUP + CONVERSIONS} conversions, found {len(pairs)}")
-        # the first frame after reset only settles the memory gates
-        pairs = pairs[WARMUP:]
+        if len(pairs) != CONVERSIONS:
+            raise MeasurementError(f"expected {CONVERSIONS} conversions, found {len(pairs)}")
     except (OSError, MeasurementError) as error:
         print(f"conv_codes: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 330n 0 331n {vdd})
+* a second reset is asserted 2 ns after the edge at 3300n and released 2 ns after the edge at 3700n,
+* both inside the non-overlap window
+vrst rst_source 0 pwl(0 0 330n 0 331n {vdd} 3302n {vdd} 3302.5n 0 3702n 0 3702.5n {vdd})
 rrst rst_source rst_n 1k
 vqhi qhi_source 0 0
 rqhi qhi_source qhi 1k
@@ -83,7 +85,7 @@ cl_tob tob vss 30f
 
 .control
 set num_threads=1
-tran 1n 3100n
+tran 1n 6500n
 
 let half = v(vdd)[0] / 2
 let tenth = v(vdd)[0] / 10
@@ -118,7 +120,24 @@ meas tran t2_window when v(toa)=$half rise=1 from=1250n
 meas tran strobe_idle_v max v(strobe) from=901n to=1099n
 meas tran strobe_idle9_v max v(strobe) from=2701n to=2899n
 meas tran mdac_idle_v max v(toa) from=2503n to=2699n
-meas tran reset_switch_v max v(s_a) from=100n to=330n
+
+* reset: both cells track, steering in the dumps, switches open from release to the first frame
+meas tran reset_sa_v min v(s_a) from=110n to=295n
+meas tran reset_sb_v min v(s_b) from=110n to=295n
+meas tran reset2_sa_v min v(s_a) from=3310n to=3495n
+meas tran reset2_sb_v min v(s_b) from=3310n to=3495n
+meas tran reset2_drva_v max v(drv_a) from=3310n to=3700n
+meas tran reset2_drvb_v max v(drv_b) from=3310n to=3700n
+meas tran reset2_ina_v max v(ina) from=3310n to=3700n
+meas tran reset2_toa_v max v(toa) from=3310n to=3700n
+meas tran reset2_tob_v max v(tob) from=3310n to=3700n
+meas tran release_sa_v max v(s_a) from=340n to=899n
+meas tran release_sb_v max v(s_b) from=340n to=899n
+meas tran release2_sa_v max v(s_a) from=3710n to=4299n
+meas tran release2_sb_v max v(s_b) from=3710n to=4299n
+meas tran valid2_v max v(valid) from=6100n to=6500n
+meas tran code7_2_v find v(code7) at=6350n
+meas tran code6_2_v find v(code6) at=6350n
 meas tran valid_v max v(valid) from=2700n to=3100n
 meas tran code7_v find v(code7) at=2950n
 meas tran code6_v find v(code6) at=2950n
@@ -157,7 +176,13 @@ let load_start_ns = (t1_load_on - t1) * 1e9
 let load_end_ns = (t1_load - t1) * 1e9
 let window_start_ns = vecmin(window) * 1e9
 let idd_ua = -idd_mean * 1e6
-foreach figure s_fall_ns s_fall2_ns s_rise_ns nonoverlap_ns sb_skew_ns steer_first_ns steer_last_ns mdac_off_ns clr_end_ns strobe_start_ns load_start_ns load_end_ns window_start_ns idd_ua
+compose reset_track values $&reset_sa_v $&reset_sb_v $&reset2_sa_v $&reset2_sb_v
+compose reset_steer values $&reset2_drva_v $&reset2_drvb_v $&reset2_ina_v $&reset2_toa_v $&reset2_tob_v
+compose release_open values $&release_sa_v $&release_sb_v $&release2_sa_v $&release2_sb_v
+let reset_track_v = vecmin(reset_track)
+let reset_steer_v = vecmax(reset_steer)
+let release_open_v = vecmax(release_open)
+foreach figure s_fall_ns s_fall2_ns s_rise_ns nonoverlap_ns sb_skew_ns steer_first_ns steer_last_ns mdac_off_ns clr_end_ns strobe_start_ns load_start_ns load_end_ns window_start_ns idd_ua reset_track_v reset_steer_v release_open_v
   print $figure
 end
 .endc

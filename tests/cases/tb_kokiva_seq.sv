@@ -185,6 +185,39 @@ module tb_kokiva_seq;
         repeat (count * Frame + 2) @(posedge clk);
     endtask
 
+    // Assert reset `assert_after` ns after a rising edge, release it `release_after` ns after another
+    // rising edge, and check that the first frame after the release converts `x_na` to `code_expected`.
+    task automatic reset_and_restart(input realtime assert_after, input realtime release_after,
+                                     input int x_na, input int code_expected);
+        repeat (4) @(posedge clk);
+        #(assert_after);
+        running = 0;
+        rst_n = 1'b0;
+        #0.5;
+        if ({phase_a, phase_b, in_sel, csel_req, cmp_en, dac_en, valid} !== 7'b0 || code !== '0)
+            fail("outputs not cleared at once by asynchronous reset");
+        repeat (5) begin
+            @(negedge clk);
+            #1;
+            if ({phase_a, phase_b, in_sel, csel_req, cmp_en, dac_en, valid} !== 7'b0)
+                fail("requests active during reset");
+        end
+        expected.delete();
+        inputs.delete();
+        expected_of_input.delete();
+        frames_started = frames_checked;
+        cycle_model = -1;
+        @(posedge clk);
+        #(release_after) rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+        #1;
+        if (!in_sel) fail("frame did not restart after reset");
+        running = 1;
+        queue_input(x_na, code_expected);
+        while (inputs.size() > 0) @(posedge clk);
+        wait_frames(2);
+    endtask
+
     initial begin
         int x;
         int seed;
@@ -235,33 +268,9 @@ module tb_kokiva_seq;
         wait_frames(2);
         force_invalid_cycle = -1;
 
-        // asynchronous reset in mid frame
-        repeat (4) @(posedge clk);
-        #63;
-        running = 0;
-        rst_n = 1'b0;
-        #1;
-        if ({phase_a, phase_b, in_sel, csel_req, cmp_en, dac_en, valid} !== 7'b0 || code !== '0)
-            fail("outputs not cleared at once by asynchronous reset");
-        repeat (5) begin
-            @(negedge clk);
-            #1;
-            if ({phase_a, phase_b, in_sel, csel_req, cmp_en, dac_en, valid} !== 7'b0)
-                fail("requests active during reset");
-        end
-        expected.delete();
-        inputs.delete();
-        expected_of_input.delete();
-        frames_started = frames_checked;
-        cycle_model = -1;
-        #29 rst_n = 1'b1;
-        repeat (3) @(negedge clk);
-        #1;
-        if (!in_sel) fail("frame did not restart after reset");
-        running = 1;
-        queue_input(-7000, 72);
-        while (inputs.size() > 0) @(posedge clk);
-        wait_frames(2);
+        // asynchronous reset in mid frame, then one inside the non-overlap window after a rising edge
+        reset_and_restart(63, 29, -7000, 72);
+        reset_and_restart(1, 2, 9000, 200);
 
         // every frame but the one in progress gave its code
         if (frames_started - frames_checked != 1)
