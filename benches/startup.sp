@@ -35,6 +35,8 @@ clv valid 0 10f
 .control
 set num_threads=1
 option klu
+* reltol 1e-3 gives the same codes and power as the 1e-4 of the global options in half the time
+option reltol=1e-3
 tran 5n 20u 0 1n
 
 * bias lines and regulation nodes, read as cycle means by the post script

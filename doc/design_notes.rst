@@ -121,10 +121,12 @@ Converter and benches
 ---------------------
 
 First conversion after reset.
-  The operating point leaves the floating memory gates near 0 V. When cell A first samples, its gate
-  shares charge with the regulated diode's gate, the diode turns off and the input node rises to 1.7 V
-  before the loop recovers, so the first code after reset is wrong (43 for 8 at x = -15 uA at tt). The
-  first frame after reset is a warm-up frame, and the conv bench converts the first input twice.
+  The operating point left the floating memory gates near 0 V (49 mV at tt). When cell A first sampled,
+  its gate shared charge with the regulated diode's gate, the diode turned off and the input node rose to
+  1.7 V before the loop recovered, so the first code after reset was 43 for 8 at x = -15 uA (tt). Both
+  sampling switches are now closed while rst_n is low, with every input and output in its dump, so the
+  gates sit at their quiescent 0.65 V when reset is released. The first frame after reset gives 9, as
+  every later frame at that input does, and conv no longer spends a warm-up frame.
 
 MDAC bias that stayed off.
   The MDAC's cascode gate vcp was pulled down by a device mirrored from a branch that vcp itself
