@@ -28,3 +28,19 @@ def test_ten_bit_frame_elaborates(tmp_path):
     image = tmp_path / "kokiva_seq_10.vvp"
     subprocess.run(["iverilog", "-g2012", "-P", "kokiva_seq.BITS=10", "-o", str(image), str(RTL)], check=True)
     assert image.exists()
+
+
+def test_testbench_catches_a_code_withheld_after_reset(tmp_path):
+    # a sequencer that gives no code for the first frame after power-on must fail the bench
+    source = RTL.read_text()
+    marker = "                started <= 1'b1;"
+    assert marker in source
+    mutant = source.replace("    logic                       started;\n",
+                            "    logic                       started;\n    logic                       seen = 1'b0;\n")
+    mutant = mutant.replace(marker, "                started <= seen;\n                seen    <= 1'b1;")
+    (tmp_path / "kokiva_seq.sv").write_text(mutant)
+    image = tmp_path / "tb_mutant.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "kokiva_seq.sv"), str(TESTBENCH)],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    assert "tb_kokiva_seq: FAIL" in result.stdout
