@@ -65,7 +65,7 @@ set num_threads=1
 save v(vdd) i(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.s_a) v(xdut.s_b) v(xdut.drv_a) v(xdut.drv_b) v(xdut.ina) v(xdut.toa) v(xdut.tob)
 option klu
-* reltol 1e-3 gives the same codes and power as the 1e-4 of the global options in half the time
+* The global reltol of 1e-4 gave the same codes and power at 1.8 times the CPU time.
 option reltol=1e-3
 tran 10n 33.8u 0 1n
 

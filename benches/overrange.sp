@@ -52,6 +52,7 @@ set num_threads=1
 save v(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(iinp) v(iinn) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n) v(xdut.dump)
 option klu
+* reltol as in conv
 option reltol=1e-3
 tran 10n 9.8u 0 1n
 

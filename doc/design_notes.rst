@@ -125,8 +125,16 @@ First conversion after reset.
   its gate shared charge with the regulated diode's gate, the diode turned off and the input node rose to
   1.7 V before the loop recovered, so the first code after reset was 43 for 8 at x = -15 uA (tt). Both
   sampling switches are now closed while rst_n is low, with every input and output in its dump, so the
-  gates sit at their quiescent 0.65 V when reset is released. The first frame after reset gives 9, as
-  every later frame at that input does, and conv no longer spends a warm-up frame.
+  gates sit at their quiescent 0.65 V when reset is released. The first frame after reset now gives 9,
+  as a later frame at that input did (conv at tt), and conv no longer spends a warm-up frame.
+
+conv over its CPU budget.
+  conv took 25 to 27 min a corner against 12. ngspice lowers trtol to 1 for the whole circuit once XSPICE
+  devices are present, and the deck ran at the global reltol of 1e-4. conv, startup and overrange now set
+  reltol 1e-3 in their own control section. At tt, conv gave the same sixteen codes and 1.4392 against
+  1.4391 mW in 42 instead of 74 CPU-min, both timed beside other simulations. Raising trtol again (set
+  xtrtol=7) halved the time once more but the first code read 33 for 8, and dropping maxstep cut the time
+  points by 28 % with no saving in time (two-frame decks at tt), so neither was kept.
 
 MDAC bias that stayed off.
   The MDAC's cascode gate vcp was pulled down by a device mirrored from a branch that vcp itself
