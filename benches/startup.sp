@@ -35,9 +35,7 @@ clv valid 0 10f
 .control
 set num_threads=1
 option klu
-* reltol 1e-3 and the default maxstep (5 ns) give the figures of the global reltol 1e-4 and a 1 ns maxstep
-option reltol=1e-3
-tran 5n 20u
+tran 5n 20u 0 1n
 
 * bias lines and regulation nodes, read as cycle means by the post script
 let bias_line_mema = v(xdut.ib_mema)

@@ -130,7 +130,7 @@ First conversion after reset.
 
 conv over its CPU budget.
   conv took 25 to 27 min a corner against 12. ngspice lowers trtol to 1 for the whole circuit once XSPICE
-  devices are present, and the deck ran at the global reltol of 1e-4. conv, startup and overrange now set
+  devices are present, and the deck ran at the global reltol of 1e-4. conv and overrange now set
   reltol 1e-3 in their own control section. At tt, conv gave the same sixteen codes and 1.4392 against
   1.4391 mW in 42 instead of 74 CPU-min, both timed beside other simulations. Raising trtol again (set
   xtrtol=7) halved the time once more but the first code read 33 for 8, and dropping maxstep cut the time
