@@ -136,6 +136,13 @@ conv over its CPU budget.
   xtrtol=7) halved the time once more but the first code read 33 for 8, and dropping maxstep cut the time
   points by 28 % with no saving in time (two-frame decks at tt), so neither was kept.
 
+Over-range recovery at ff.
+  overrange reads 11 for 8 after the +24 uA frame and 245 for 248 after the -24 uA frame at ff (3 LSB),
+  against 8 and 247 at tt and 8 and 248 at ss. conv reads the same 11 and 245 at ff with no over-range
+  frame before them, so the miss is the converter's gain error at ff and not a slow recovery. The input
+  pin rises 184 mV above the supply for 13 ns at tt (386 mV for 21 ns at ss) at the start of the
+  recovery frame, which leaves those codes right. The row stays open with the gain error at ff.
+
 MDAC bias that stayed off.
   The MDAC's cascode gate vcp was pulled down by a device mirrored from a branch that vcp itself
   cascodes. After the supply ramp vcp rested at vdd with every cascode off, the MDAC sank nothing and
