@@ -205,10 +205,27 @@ Converter and benches
 ---------------------
 
 First conversion after reset.
-  The operating point leaves the floating memory gates near 0 V. When cell A first samples, its gate
-  shares charge with the regulated diode's gate, the diode turns off and the input node rises to 1.7 V
-  before the loop recovers, so the first code after reset is wrong (43 for 8 at x = -15 uA at tt). The
-  first frame after reset is a warm-up frame, and the conv bench converts the first input twice.
+  The operating point left the floating memory gates near 0 V (49 mV at tt). When cell A first sampled,
+  its gate shared charge with the regulated diode's gate, the diode turned off and the input node rose to
+  1.7 V before the loop recovered, so the first code after reset was 43 for 8 at x = -15 uA (tt). Both
+  sampling switches are now closed while rst_n is low, with every input and output in its dump, so the
+  gates sit at their quiescent 0.65 V when reset is released. The first frame after reset now gives 9,
+  as a later frame at that input did (conv at tt), and conv no longer spends a warm-up frame.
+
+conv over its CPU budget.
+  conv took 25 to 27 min a corner against 12. ngspice lowers trtol to 1 for the whole circuit once XSPICE
+  devices are present, and the deck ran at the global reltol of 1e-4. conv and overrange now set
+  reltol 1e-3 in their own control section. At tt, conv gave the same sixteen codes and 1.4392 against
+  1.4391 mW in 42 instead of 74 CPU-min, both timed beside other simulations. Raising trtol again (set
+  xtrtol=7) halved the time once more but the first code read 33 for 8, and dropping maxstep cut the time
+  points by 28 % with no saving in time (two-frame decks at tt), so neither was kept.
+
+Over-range recovery at ff.
+  overrange reads 11 for 8 after the +24 uA frame and 245 for 248 after the -24 uA frame at ff (3 LSB),
+  against 8 and 247 at tt and 8 and 248 at ss. conv reads the same 11 and 245 at ff with no over-range
+  frame before them, so the miss is the converter's gain error at ff and not a slow recovery. The input
+  pin rises 184 mV above the supply for 13 ns at tt (386 mV for 21 ns at ss) at the start of the
+  recovery frame, which leaves those codes right. The row stays open with the gain error at ff.
 
 MDAC bias that stayed off.
   The MDAC's cascode gate vcp was pulled down by a device mirrored from a branch that vcp itself
