@@ -82,6 +82,9 @@ rdoff drvoff_src drvoff 300
 
 .control
 set num_threads=1
+* Every decision's operating point needs gmin stepping, so the plain Newton start is skipped. The
+* records at tt were identical with and without it, in half the time.
+option noopiter
 save dhi dlo vdd
 
 * four searches: comparator, digit read, residue held by B before the decision

@@ -36,8 +36,9 @@ digit, which is decided against the -FS/4 threshold instead of zero. The code is
 
     code = 128 + sum(d(k) 2^(7-k), k = 1..7) - [d(8) = -1], clamped to 0..255.
 
-For example, x = +10 uA gives 208 and x = -15 uA gives 8. The first conversion after reset settles the
-memory gates and its code must be discarded.
+For example, x = +10 uA gives 208 and x = -15 uA gives 8. While ``rst_n`` is low both cells track with
+their outputs in the dumps, so the memory gates leave reset charged and the first code after reset is
+valid.
 
 Ports
 -----

@@ -65,12 +65,12 @@ First review
      - moderate
      - Settling budgets set at ss miss at ff 125 C, where mobility is lowest.
      - Settling budgets at ff 125 C and at ss 1.62 V 125 C.
-     - ``held_output`` at ff; ``top_shift`` at 125 C; crossing runs (pending).
+     - ``held_output`` at ff; ``top_shift`` at 125 C; ``make crossings`` (``doc/crossings.rst``).
    * - F9
      - moderate
      - An input of +2 FS drives a dump with up to 64 uA and pulls the CMFB; recovery was unbudgeted.
      - Dumps are regulated nodes for +/-64 uA; the next conversion must be within 2 LSB.
-     - Over-range case (pending).
+     - ``overrange`` at tt, ss, ff (own row ``over_range``).
    * - F10
      - minor
      - A.outp wired to B.inp gives a residue gain of -2 (code 170 for 208 at x = 10 uA).
@@ -111,7 +111,7 @@ Second review
      - Memory-cell offset is not cancelled (the output comes from the memory device and a cross copy),
        and no bench runs memory mismatch.
      - A fixed-seed DC mismatch deck of ``kok_mem`` whose offset and gain spread feed the model.
-     - Pending.
+     - ``memmatch`` (own rows ``mem_offset`` and ``mem_gain_match``); the model is pending.
    * - R3
      - serious
      - A start-up bench that only checks that nodes stop moving passes a converter stuck in a dead state.
@@ -129,8 +129,105 @@ Second review
      - moderate
      - The dump regulators are feedback loops with no stability check.
      - Every dump loop is included in the regulation margin.
-     - ``regulation_phase_margin`` (memory-cell dumps); the MDAC dump (pending).
+     - ``regulation_phase_margin``, which includes the memory-cell dumps and the MDAC dump.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as at a design review and measured with short decks of its own blocks, at single
+corners and at the crossings. Cases V1 to V8 came from that reading. A matching budget written from V2 was
+worked through a cycle-by-cycle model of the conversion, which added M1 to M4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - At ff, 1.98 V, 125 C the MDAC full scale was 2.1 % high, because the diode-side cascode sat in
+       triode and the diode and output mains saw different Vsd. Codes at 248 read 245.
+     - Each main that sets the full scale (diode, NMOS copy, both source units) has its drain held by a
+       one-transistor PMOS amplifier of one size, so all of them see one Vsd by construction.
+     - ``mdac`` (own row ``mdac_full_scale``) at tt, ss, ff; ``codes`` at tt, ss, ff; crossings.
+   * - V2
+     - serious
+     - Held-output gain error sigma 0.79 % per cell and offset sigma 1.0 uA in a 30-sample run at tt.
+       Both cells at 3 sigma give DNL above 1 LSB and missing codes.
+     - J mains at 16 times the area (l = 4), memory devices at four times (80/2), one half-size copy device
+       at the memory geometry. Offset and gain still miss their rows and are pending with their best
+       figures.
+     - ``memmatch`` with 30 samples at tt, ss, ff (own rows ``mem_offset`` and ``mem_gain_match``); the
+       model's DNL at the 3-sigma cell (pending with the model).
+   * - V3
+     - serious
+     - At ss, 1.62 V, 125 C the comparator copy's cascode was in triode, the copy read 11 % low and the
+       held output missed by 12 nA. The ``mem`` testbench loaded the copies with a stand-in.
+     - Copy cascodes widened to 48/0.5. ``mem`` loads the copies with kok_cmp itself.
+     - ``held_output`` at tt, ss, ff with kok_cmp's own legs in ``mem``; ``mem`` at the crossings.
+   * - V4
+     - serious
+     - ``stab`` broke one side of a differential loop whose common mode the CMFB holds, so it read the
+       margin at 0.5 dB of loop gain, and a loop with no crossover was dropped silently.
+     - Each loop is probed differentially and in common mode, at x = 0 and +/-16 uA and at
+       Icm = +/-4 uA, in sample and in hold, with the MDAC dump and the cross-mirror drain amplifiers
+       included. A loop without a unity-gain crossing fails the testbench.
+     - ``cmfb_phase_margin`` and ``regulation_phase_margin`` at tt, ss, ff; tests of the margin code.
+   * - V5
+     - serious
+     - The 0 V probes and wire capacitors inside kok_mem fail LVS, and extraction merges the probe nets.
+     - The product netlist has no probes. ``stab`` moves the gates on each loop net to a probe node in its
+       own copy of the simulated netlist, so it runs on an extracted cell too.
+     - ``stab``; the planted fault ``mem_cascode_cap_on_drain`` (4.9 degrees at tt on the new testbench).
+   * - V6
+     - moderate
+     - ``topshift`` placed its inputs at an assumed transition and read codes 3.5 ns before ``valid``, so
+       every code was the previous frame's and no frame was found at 125 C.
+     - ``topshift`` measures the MDAC full scale at both supplies first, places its inputs 20 and 60 nA
+       above the expected transition, and reads each code 20 ns after ``valid`` rises.
+     - ``top_shift`` at -40 and 125 C at tt, ss, ff.
+   * - V7
+     - moderate
+     - ``conv`` took 25 to 27 CPU-minutes a corner against 12.
+     - ``conv``, ``topshift`` and ``overrange`` run at reltol 1e-3, chosen after the codes and figures of
+       both settings were compared. ``conv`` is still over its budget.
+     - CPU times and the agreement of codes in the README.
+   * - V8
+     - moderate
+     - The first conversion after reset was wrong (43 for 8) and ``valid`` was asserted for it.
+     - Both cells track with their outputs in the dumps while ``rst_n`` is low, so the memory gates leave
+       reset charged and the first code is right.
+     - ``conv`` judges the first frame after reset; the sequencer testbench's reset case.
+   * - M1
+     - serious
+     - Both cells +1.05 % with thresholds at +5.2 and -5.4 uA give DNL 1.26 LSB, because at +/-FS/3 the
+       residue cycles between the thresholds and digit errors add.
+     - Gain budget of 0.6 % per cell at 3 sigma, derived with the thresholds anywhere within 1.5 uA.
+     - ``mem_gain_match``; the model's DNL at the worst threshold placement (pending with the model).
+   * - M2
+     - serious
+     - Cell A +0.86 % and cell B -1.24 % (mismatch plus a common -0.19 %) give DNL 0.79 LSB.
+     - Random and systematic gain error in one budget line.
+     - ``memmatch`` prints the gain error of each sample against 1, mean included.
+   * - M3
+     - serious
+     - At x = -15 uA a full scale 1.5 % low reads 6 for 8.
+     - Converter gain error at most 1.2 % in all, the reference's 20 MOhm share included.
+     - ``codes`` at tt, ss, ff; ``mdac_full_scale``.
+   * - M4
+     - moderate
+     - 0.6 % at 3 sigma by area alone needs about 800 um2 memory devices, too slow to settle at 5 MHz.
+     - Size for the best DNL yield within settling and power, and report the yield; a digital gain
+       calibration through the redundant digit is the route to full yield.
+     - ``memmatch`` reports the gain spread; the DNL yield over Monte Carlo converters comes with the
+       model (pending).
 
 Open questions from the first review (not shown as failures): what an asynchronous reset does inside the
-clock generator's non-overlap window, and whether the CMFB loop stays closed in hold. The CMFB senses the
-input diodes' gates, which stay connected in hold, and ``stab`` measures its margin in both phases.
+clock generator's non-overlap window, and whether the CMFB loop stays closed in hold. The clock generator
+deck of the tests asserts and releases reset 2 ns after clock edges at tt, ss and ff, and the sequencer
+testbench does the same in its reset case. The CMFB senses the input diodes' gates, which stay connected
+in hold, and ``stab`` measures its margin in both phases.

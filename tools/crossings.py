@@ -21,7 +21,6 @@ BENCHES = [
     ("mem", "kok_mem, held output, with kok_cmp's legs as the copies' load"),
     ("cmp", "kok_cmp through the memory cells' copy path, means only (no mismatch samples)"),
     ("mdac", "kok_mdac and kok_bias, MDAC full scale"),
-    ("stab", "every loop of kok_mem and the MDAC dump, sample and hold"),
 ]
 
 TITLE = """Crossings

@@ -20,10 +20,14 @@ LOOPS = [
     ("mirror_output", "xa", ("gop", "gon"), "regulation"),
     ("cell_dump", "xa", ("yd",), "regulation"),
     ("mdac_dump", "xmdac", ("yd",), "regulation"),
+    ("mdac_diode_drain", "xmdac", ("gd",), "regulation"),
+    ("mdac_copy_drain", "xmdac", ("g1",), "regulation"),
+    ("mdac_source_drain_1", "xmdac", ("gs1",), "regulation"),
+    ("mdac_source_drain_2", "xmdac", ("gs2",), "regulation"),
 ]
 PROBED_NETS = {
     "kok_mem": ("cm", "yp", "yn", "dp", "dn", "gdp", "gdn", "gop", "gon", "yd"),
-    "kok_mdac": ("yd",),
+    "kok_mdac": ("yd", "gd", "g1", "gs1", "gs2"),
 }
 
 # operating points: name, Icm and x in uA
@@ -190,7 +194,7 @@ def state_settings(case, state, vdd, held=None):
 
 def operating_point_control(vdd):
     """One run that finds every case's operating point and writes it for the nodesets."""
-    lines = [".control", "set num_threads=1", "set filetype=ascii"]
+    lines = [".control", "set num_threads=1", "set filetype=ascii", "option noopiter"]
     for case in CASES:
         for state in STATES:
             lines += state_settings(case, state, vdd)
