@@ -248,3 +248,21 @@ Top transition by bisection.
   cycle-8 strobe, where r7 + FS/4 = 128 (x - x_transition) while every digit up to d7 is +1, and takes
   the transition from two fixed inputs at each supply. A frame counts only when the high comparator's
   input on cell A shows d7 = +1 and r7 is within 10 uA of the threshold, where the copy is linear.
+
+Loops broken on one side.
+  The first stab broke only the p side of the input FVF with 0 V sources inside kok_mem. The CMFB then
+  held the common mode, so the margin was read at 0.5 dB of loop gain, and the sources would have
+  failed LVS. stab now moves the gates on each loop net to a probe node in its own copy of the netlist
+  and injects on both sides, differentially and in common mode. On the first cut's netlist at tt the
+  worst regulation margin went from 55.0 to 50.1 degrees (the MDAC dump, measured for the first time)
+  and the CMFB margin from 81.8 to 78.8 degrees.
+
+stab at 15 minutes a corner.
+  Every ac sweep recomputes the operating point, and this circuit needs gmin stepping from a cold
+  start, so the 220 sweeps took 15 minutes at tt. Each case's operating point is now found once and
+  written as nodesets into its own deck, after which every sweep converges directly. The run took about
+  5 minutes on a loaded machine, with the same margins to 0.01 degree.
+
+Comparator bench at 66 s a sample.
+  Each decision's transient started with a plain Newton solve that failed before gmin stepping. cmp now
+  skips the plain start (option noopiter), which halves the time with identical records at tt.
