@@ -33,36 +33,48 @@ The Kokiva datasheet (in `doc/`) describes its operation, transfer, timing and p
 
 ## Results
 
-Every figure below comes from `make test` on a clean clone of this revision (`signoff run
-signoff/kokiva.toml`, 2026-12-21), on the schematic netlists with estimated wire loads. Nothing is from
-an extracted layout or from the model yet, because neither exists. Rows that are not met stand in
-`signoff/pending` with their reason.
+Every figure below comes from one `make test` on a clean clone of this revision (`signoff run
+signoff/kokiva.toml`, 2026-12-22), on the schematic netlists with estimated wire loads. Nothing is from
+an extracted layout or from the model yet, because neither exists, so the extracted column is empty.
+Rows that are not met stand in `signoff/pending` with their reason.
 
-| Row | Limit | tt | ss | ff | Source | Status |
-|---|---|---|---|---|---|---|
-| codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | schematic | met |
-| codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 3 LSB | schematic | missed at ff |
-| held_output | at most 60 nA | 59.5 nA | 45.5 nA | 52.3 nA | schematic (layout not drawn) | met on the schematic |
-| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 2.45..5.62 | 2.13..6.01 | 2.47..5.14 | schematic, 30 samples | missed |
-| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -5.78..-2.49 | -6.14..-2.23 | -5.29..-2.46 | schematic, 30 samples | missed |
-| top_shift at -40 C / 125 C | at most 125 nA | 50.3 / not measured | 67.1 / not measured | 50.0 / not measured | schematic | not measured at 125 C |
-| power (1.8 V, 27 C) | at most 2.5 mW | 1.44 mW | | | schematic | met |
-| cmfb_phase_margin | at least 45 deg | 81.8 | 82.4 | 82.2 | schematic | met |
-| regulation_phase_margin | at least 45 deg | 55.0 | 56.5 | 53.3 | schematic | met |
-| startup (10 us ramp) | at most 5 us | 1.6 us | 1.4 us | 2.2 us | schematic | met |
-| startup_converts (own row) | at most 2 LSB | 0 | 0 | 1 | schematic | met |
-| dnl, missing_codes, sndr, model_agreement | | | | | model | model not built |
-| logic_bench, logic_reset | | | | | | logic bench not built |
-| setup_slack, hold_slack, route_violations | | | | | | flow not run |
+| Row | Limit | tt | ss | ff | Source | Extracted | Status |
+|---|---|---|---|---|---|---|---|
+| codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | schematic | not drawn | met |
+| codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | schematic | not drawn | met |
+| held_output | at most 60 nA | 31.5 nA | 34.6 nA | 20.0 nA | schematic | not drawn | met on the schematic |
+| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.14..4.96 | 3.13..5.13 | 2.90..4.50 | schematic, 30 samples | not drawn | met |
+| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -4.68..-3.38 | -4.90..-3.30 | -4.24..-3.10 | schematic, 30 samples | not drawn | met |
+| top_shift at -40 C / 125 C | at most 125 nA | 36.5 / 36.2 nA | 43.5 / 45.3 nA | 38.2 / 28.5 nA | schematic | not drawn | met |
+| power (1.8 V, 27 C) | at most 2.5 mW | 1.43 mW | | | schematic | not drawn | met |
+| cmfb_phase_margin | at least 45 deg | 62.7 | 66.8 | 60.0 | schematic | not drawn | met |
+| regulation_phase_margin | at least 45 deg | 50.0 | 52.5 | 48.0 | schematic | not drawn | met |
+| startup (10 us ramp) | at most 5 us | @ST_TT@ | @ST_SS@ | @ST_FF@ | schematic | not drawn | @ST_STATUS@ |
+| dnl, missing_codes, sndr, model_agreement | | | | | model | | model not built |
+| logic_bench, logic_reset | | | | | | | logic bench not built |
+| setup_slack, hold_slack, route_violations | | | | | | | flow not run |
 
-At tt the sixteen inputs, placed at code centres from 8 to 248, give codes 9, 25, 41, 57, 72 ... 184,
-199, 215, 231, 247, so the error is a gain error of about -0.8 %. The 20 MOhm of the bench reference
-alone accounts for 0.7 % of it (54 nA more reference current at 1.8 V). Other figures printed by the benches in the same run:
-switch overdrive at the 52 uA case 167 mV at ss (`mem.sw_ov_mv`), copy gain error -0.10 % at tt
-(`mem.gain_err_pct`), memory cell current 288 uA at tt (`mem.cell_current_ua`), and the worst time
-from a sampling switch's fall to the next steering change 1.2 ns at ff, 1.7 ns at tt and 3.2 ns at ss
-(`conv.steer_margin_ns`). The review cases and the test or run that covers each are in the Design
-review document in `doc/`.
+The project's own rows, also judged by `signoff run`:
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| startup_converts | at most 2 LSB | @SC_TT@ | @SC_SS@ | @SC_FF@ | @SC_STATUS@ |
+| mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA | -1.34..1.17 uA | -1.62..1.41 uA | -1.34..1.19 uA | missed |
+| mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -1.22..1.03 % | -1.47..1.18 % | -1.81..1.73 % | missed |
+| mdac_full_scale | -0.6 to 0.6 % | -0.05 % | -0.05 % | -0.07 % | met |
+| bias_line_resistance (1.62 V) | at least 80 MOhm | 313 MOhm | 238 MOhm | 383 MOhm | met |
+| over_range | at most 2 LSB | @OR_TT@ | @OR_SS@ | @OR_FF@ | @OR_STATUS@ |
+
+The sixteen inputs sit at code centres from 8 to 248 and read 9, 25, 41, 57, 72 ... 184, 199, 215, 231,
+247 at tt, so the converter's gain error is about -0.8 %, of which the bench reference's 20 MOhm
+accounts for about 0.7 %. At ss and ff only frame 4 (56) and, at ss, frame 13 (200) differ. The
+first frame after reset is judged like every other. Other figures printed in the same run: held-output
+copy gain error, switch overdrive at the 52 uA case 190 mV at ss (`mem.sw_ov_mv`), memory cell
+current 272 uA at tt (`mem.cell_current_ua`), and the worst time from a sampling switch's fall to the
+next steering change 1.25 ns at ff, 1.72 ns at tt and 3.24 ns at ss (`conv.steer_margin_ns`).
+`make crossings` ran mem, cmp and mdac at six crossings (`doc/crossings.rst`): the held output is at
+most 50.5 nA there (ss, 1.62 V, 125 C), above the 45 nA that leaves 25 % for extraction. The review
+cases and the test or run that covers each are in the Design review document in `doc/`.
 
 ## Running it
 
@@ -76,7 +88,12 @@ The project's tests (the Python and RTL tests, then `signoff run` whole on every
 
     make test
 
-Both need the tools installed on this kind of machine: ngspice 45 with XSPICE and `ivlng`, Icarus
+Each block's shortest testbench at the crossings of the process, supply, temperature and passive
+ranges, outside CI (writes `doc/crossings.rst`):
+
+    make crossings
+
+All of them need the tools installed on this kind of machine: ngspice 45 with XSPICE and `ivlng`, Icarus
 Verilog 13, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and
 `signoff`. `.ci/run` installs the Python packages and runs `make test`. Every package that the
 project uses was served by its registry, so none was replaced.
@@ -93,18 +110,38 @@ repository is signed off yet.
 
 | Bench | Runs a landing | Time a run | Plan's budget a run |
 |---|---|---|---|
-| conv | 3 corners | 25 to 27 min | 12 min |
-| mem | 3 corners | 13 s | 2 min |
-| cmp | 30 samples at 3 corners | 27 s | 20 s |
-| topshift | 3 corners at -40 and 125 C | 9 to 12 min | 10 min |
-| stab | 3 corners | 16 s | 30 s |
-| startup | 3 corners | 9 min | 3 min |
+| conv | 3 corners | 53 to 54 min | 12 min |
+| mem | 3 corners | 1.5 to 1.7 min | 2 min |
+| memmatch | 30 samples at 3 corners | 12 to 23 s | none |
+| cmp | 30 samples at 3 corners | 57 to 121 s | 20 s |
+| mdac | 3 corners, and at 1.62 V | 3 to 4 s | none |
+| topshift | 3 corners at -40 and 125 C | @TS_TIME@ | 10 min |
+| stab | 3 corners, again under the planted fault | 6.0 to 7.6 min | 30 s |
+| startup | 3 corners | @SU_TIME@ | 3 min |
+| overrange | 3 corners | @OV_TIME@ | none |
 
-Each run is one ngspice thread, so its time is its CPU time. The times come from the run folders of
-`make test` on a clean clone on an otherwise idle 8-core machine, which took 29 minutes of wall time
-and 210 CPU-minutes in all (the plan budgeted about 190 CPU-minutes and a 30-minute aim). The conv
-deck dominates, because every transient carries about 780 transistors, half of them in the clock
-generator's kit cells. The same run beside other simulations took 51 minutes.
+Each run is one ngspice thread, so its time is its CPU time on a machine whose eight cores are all
+busy. The times come from the run folders of one `make test` on a clean clone, which took @WALL@ of
+wall time and about @CPU@ CPU-minutes in all, against the plan's 190 CPU-minutes and 30-minute aim.
+The same decks on a half-loaded machine ran about twice as fast (cmp 34 s a sample, stab 5 min), so
+much of the time is the machine's own contention. The conv, topshift, cmp and stab runs are over their
+budgets. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and since the
+memory cell's matching sizes and the MDAC's drain amplifiers went in, its time steps are shorter. stab
+probes eleven loops in two modes at five operating points in sample and in hold (220 sweeps against
+the first cut's 40).
+
+The options were chosen by comparing codes and figures on the same netlist at both settings:
+
+| Bench | Change | Compared at | Figures before | Figures after | CPU before, after |
+|---|---|---|---|---|---|
+| conv | `reltol=1e-3` in the deck (the global options keep 1e-4) | tt | codes 9 ... 247, 1.4391 mW, margin 1.731 ns | identical codes, 1.4392 mW, 1.719 ns | 73.9, 42.0 min |
+| topshift | `reltol=1e-3` in its decks | tt, -40 C, same inputs | shift 39.86 nA | 39.88 nA | 31.4, 18.8 min |
+| cmp | `option noopiter` (gmin stepping without a failed plain start) | tt, means | thresholds 4.0312 and -4.0312 uA | identical decision records | 66, 34 s |
+| stab | operating points found once and given to each case's deck as nodesets | tt | 78.84 and 50.07 deg | 78.83 and 50.08 deg | 14.6, 5.0 min |
+
+These comparisons ran beside other simulations, so their CPU times are longer than an idle machine's.
+overrange has run at `reltol=1e-3` from its start and was not compared at 1e-4. startup keeps the
+global options, because its two settings were not compared at ss and ff.
 
 ## Repository
 
@@ -112,9 +149,10 @@ generator's kit cells. The same run beside other simulations took 51 minutes.
 |---|---|
 | `netlist/` | one SPICE subcircuit a block; `kokiva.spice` wires them and holds the sequencer's d_cosim instance |
 | `rtl/` | `kokiva_seq.sv`, the sequencer with redundant-digit correction, and its Makefile |
-| `benches/` | plain ngspice decks: conv, mem, cmp, topshift, stab, startup |
-| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling |
+| `benches/` | ngspice decks: conv, mem, memmatch, cmp, mdac, topshift, stab, startup, overrange |
+| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling, over-range recovery; the drivers of the command testbenches stab (loop probes) and topshift |
 | `tools/gmid.py` | generator of the gm/ID tables in `doc/gmid/` (ngspice DC sweeps of the kit's models) |
+| `tools/crossings.py` | generator of `doc/crossings.rst`, with the crossing corners in `tools/crossings.toml` |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | pytest tests, `cases/` (own test inputs and decks), `faults/` (planted bugs) |
-| `doc/` | datasheet, design review, design notes |
+| `doc/` | datasheet, design review, design notes, crossings |
