@@ -35,6 +35,7 @@ clv valid 0 10f
 .control
 set num_threads=1
 option klu
+option reltol=1e-3
 tran 5n 20u 0 1n
 
 * bias lines and regulation nodes, read as cycle means by the post script

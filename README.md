@@ -49,7 +49,7 @@ Rows that are not met stand in `signoff/pending` with their reason.
 | power (1.8 V, 27 C) | at most 2.5 mW | 1.43 mW | | | schematic | not drawn | met |
 | cmfb_phase_margin | at least 45 deg | 62.7 | 66.8 | 60.0 | schematic | not drawn | met |
 | regulation_phase_margin | at least 45 deg | 50.0 | 52.5 | 48.0 | schematic | not drawn | met |
-| startup (10 us ramp) | at most 5 us | @ST_TT@ | @ST_SS@ | @ST_FF@ | schematic | not drawn | @ST_STATUS@ |
+| startup (10 us ramp) | at most 5 us | 0 us | 0 us | 0 us | schematic | not drawn | met |
 | dnl, missing_codes, sndr, model_agreement | | | | | model | | model not built |
 | logic_bench, logic_reset | | | | | | | logic bench not built |
 | setup_slack, hold_slack, route_violations | | | | | | | flow not run |
@@ -58,12 +58,12 @@ The project's own rows, also judged by `signoff run`:
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| startup_converts | at most 2 LSB | @SC_TT@ | @SC_SS@ | @SC_FF@ | @SC_STATUS@ |
+| startup_converts | at most 2 LSB | 0 | 0 | 0 | met |
 | mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA | -1.34..1.17 uA | -1.62..1.41 uA | -1.34..1.19 uA | missed |
 | mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -1.22..1.03 % | -1.47..1.18 % | -1.81..1.73 % | missed |
 | mdac_full_scale | -0.6 to 0.6 % | -0.05 % | -0.05 % | -0.07 % | met |
 | bias_line_resistance (1.62 V) | at least 80 MOhm | 313 MOhm | 238 MOhm | 383 MOhm | met |
-| over_range | at most 2 LSB | @OR_TT@ | @OR_SS@ | @OR_FF@ | @OR_STATUS@ |
+| over_range | at most 2 LSB | 8 LSB | 8 LSB | 12 LSB | missed |
 
 The sixteen inputs sit at code centres from 8 to 248 and read 9, 25, 41, 57, 72 ... 184, 199, 215, 231,
 247 at tt, so the converter's gain error is about -0.8 %, of which the bench reference's 20 MOhm
@@ -72,6 +72,8 @@ first frame after reset is judged like every other. Other figures printed in the
 copy gain error, switch overdrive at the 52 uA case 190 mV at ss (`mem.sw_ov_mv`), memory cell
 current 272 uA at tt (`mem.cell_current_ua`), and the worst time from a sampling switch's fall to the
 next steering change 1.25 ns at ff, 1.72 ns at tt and 3.24 ns at ss (`conv.steer_margin_ns`).
+The conversion after an over-range frame is off by 8 to 12 LSB with the present memory cell and MDAC
+(`over_range`, pending), while the first cut's blocks recovered within 1 LSB at tt.
 `make crossings` ran mem, cmp and mdac at six crossings (`doc/crossings.rst`): the held output is at
 most 50.5 nA there (ss, 1.62 V, 125 C), above the 45 nA that leaves 25 % for extraction. The review
 cases and the test or run that covers each are in the Design review document in `doc/`.
@@ -115,20 +117,20 @@ repository is signed off yet.
 | memmatch | 30 samples at 3 corners | 12 to 23 s | none |
 | cmp | 30 samples at 3 corners | 57 to 121 s | 20 s |
 | mdac | 3 corners, and at 1.62 V | 3 to 4 s | none |
-| topshift | 3 corners at -40 and 125 C | @TS_TIME@ | 10 min |
+| topshift | 3 corners at -40 and 125 C | 20 to 26 min | 10 min |
 | stab | 3 corners, again under the planted fault | 6.0 to 7.6 min | 30 s |
-| startup | 3 corners | @SU_TIME@ | 3 min |
-| overrange | 3 corners | @OV_TIME@ | none |
+| startup | 3 corners | 30 to 32 min at reltol 1e-4, 19 to 20 min at 1e-3 | 3 min |
+| overrange | 3 corners | 16 to 17 min | none |
 
 Each run is one ngspice thread, so its time is its CPU time on a machine whose eight cores are all
-busy. The times come from the run folders of one `make test` on a clean clone, which took @WALL@ of
-wall time and about @CPU@ CPU-minutes in all, against the plan's 190 CPU-minutes and 30-minute aim.
+busy. The times come from the run folders of one `make test` on a clean clone, which took 96 minutes
+of wall time (the sign-off's spec check 86 minutes, the planted fault 7) and about 660 CPU-minutes in all, against the plan's 190 CPU-minutes and 30-minute aim.
 The same decks on a half-loaded machine ran about twice as fast (cmp 34 s a sample, stab 5 min), so
 much of the time is the machine's own contention. The conv, topshift, cmp and stab runs are over their
-budgets. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and since the
-memory cell's matching sizes and the MDAC's drain amplifiers went in, its time steps are shorter. stab
-probes eleven loops in two modes at five operating points in sample and in hold (220 sweeps against
-the first cut's 40).
+budgets. conv carries the whole converter with the sequencer in d_cosim for 16 frames. It took 42 min
+a corner at reltol 1e-3 on the first cut's blocks beside other runs, and 53 to 54 min in this run with
+the present blocks; the cause is not traced yet. stab probes eleven loops, the differential ones in two
+modes, at five operating points in sample and in hold (300 sweeps against the first cut's 40).
 
 The options were chosen by comparing codes and figures on the same netlist at both settings:
 
@@ -138,10 +140,11 @@ The options were chosen by comparing codes and figures on the same netlist at bo
 | topshift | `reltol=1e-3` in its decks | tt, -40 C, same inputs | shift 39.86 nA | 39.88 nA | 31.4, 18.8 min |
 | cmp | `option noopiter` (gmin stepping without a failed plain start) | tt, means | thresholds 4.0312 and -4.0312 uA | identical decision records | 66, 34 s |
 | stab | operating points found once and given to each case's deck as nodesets | tt | 78.84 and 50.07 deg | 78.83 and 50.08 deg | 14.6, 5.0 min |
+| startup | `reltol=1e-3` in the deck | tt, ss, ff | settle 0 us, 4 conversions, code error 0 at each | the same at each | 30 to 32, 19 to 20 min |
 
 These comparisons ran beside other simulations, so their CPU times are longer than an idle machine's.
-overrange has run at `reltol=1e-3` from its start and was not compared at 1e-4. startup keeps the
-global options, because its two settings were not compared at ss and ff.
+overrange has run at `reltol=1e-3` from its start and was not compared at 1e-4. The startup
+comparison was made after the clean-clone run, so that run's startup times are at 1e-4.
 
 ## Repository
 
