@@ -220,12 +220,20 @@ conv over its CPU budget.
   xtrtol=7) halved the time once more but the first code read 33 for 8, and dropping maxstep cut the time
   points by 28 % with no saving in time (two-frame decks at tt), so neither was kept.
 
-Over-range recovery at ff.
-  overrange reads 11 for 8 after the +24 uA frame and 245 for 248 after the -24 uA frame at ff (3 LSB),
-  against 8 and 247 at tt and 8 and 248 at ss. conv reads the same 11 and 245 at ff with no over-range
-  frame before them, so the miss is the converter's gain error at ff and not a slow recovery. The input
-  pin rises 184 mV above the supply for 13 ns at tt (386 mV for 21 ns at ss) at the start of the
-  recovery frame, which leaves those codes right. The row stays open with the gain error at ff.
+Over-range recovery lost with the matched memory cell.
+  On the first cut's memory cell and MDAC, overrange read 11 for 8 and 245 for 248 at ff (3 LSB), the
+  same codes conv gave at ff with no over-range frame before them, so that miss was the gain error.
+  With the present blocks conv reads 1 LSB at ff, but the conversion after a +24 uA frame reads 0 for 8
+  and after a -24 uA frame 255 for 248, 8 LSB at tt and ss and 12 at ff (clean-clone run of make test).
+  About 1 uA of the over-range frame reaches the next sample. The memory devices lost their MIM
+  capacitors, the CMFB is faster and the MDAC mains have drain amplifiers, and which of them holds the
+  charge is not traced yet, so there is no fix yet and the row is pending.
+
+MDAC source slower after a pulled output.
+  With the drain amplifiers at 0.6 uA, the source current at ff is 78 nA off 50 ns after its output has
+  been pulled to 1.5 V for 15 ns (14 nA with the plain cascode), and 4.6 nA off at 100 ns, before the
+  memory samples. Twice and four times the amplifier current gave 32 and 20 nA, and removing the gate
+  capacitors made the loop ring, so 0.6 uA is kept and the plan's 15 nA within 50 ns is pending.
 
 MDAC bias that stayed off.
   The MDAC's cascode gate vcp was pulled down by a device mirrored from a branch that vcp itself
