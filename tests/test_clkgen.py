@@ -18,9 +18,20 @@ CORNERS = {
     "ff": ("ff", 1.98, 125, "low"),
 }
 
+# crossings of the ranges, run by tools/crossings.py only
+CROSSINGS = {
+    "ss_1v62_125c": ("ss", 1.62, 125, "high"),
+    "ff_1v62_125c": ("ff", 1.62, 125, "low"),
+    "ss_1v98_m40c": ("ss", 1.98, -40, "high"),
+    "ss_1v98_125c": ("ss", 1.98, 125, "high"),
+    "ss_rc_low": ("ss", 1.62, -40, "low"),
+    "ff_rc_high": ("ff", 1.98, 125, "high"),
+}
+CORNERS_ALL = {**CORNERS, **CROSSINGS}
+
 
 def header(corner):
-    process, vdd, temp, rescap = CORNERS[corner]
+    process, vdd, temp, rescap = CORNERS_ALL[corner]
     combined = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     cells = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     res = {"typical": "nom"}.get(rescap, rescap)
@@ -103,6 +114,6 @@ if __name__ == "__main__":
     figures = run_deck(corner, workdir)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    failures = check_order(figures, CORNERS[corner][1])
+    failures = check_order(figures, CORNERS_ALL[corner][1])
     print("failures:", ", ".join(failures) if failures else "none")
     sys.exit(1 if failures else 0)

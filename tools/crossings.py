@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Run each block's shortest bench at the crossings and write doc/crossings.rst from what it printed."""
 import argparse
+import concurrent.futures
 import datetime
 import subprocess
 import sys
@@ -41,6 +42,14 @@ def run(bench, jobs):
     return " ".join(command), result.returncode, result.stdout
 
 
+def run_clkgen(name):
+    folder = Path("build/crossings/clkgen") / name
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, "tests/test_clkgen.py", name, str(folder)]
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return " ".join(command), result.returncode, result.stdout
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=4)
@@ -65,6 +74,18 @@ def main():
         text.append("")
         if code != 0:
             failed.append(bench)
+
+    # kok_clkgen has no signoff bench: its edge-order deck runs through the pytest module
+    heading = "clkgen: kok_clkgen edge order with the sequencer in d_cosim"
+    text += [heading, "-" * len(heading), ""]
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+        runs = list(pool.map(run_clkgen, [name for name, _ in CROSSINGS]))
+    for (name, _), (command, code, output) in zip(CROSSINGS, runs):
+        text += [f"``{command}`` ended with exit code {code}.", "", "::", ""]
+        text += [f"   {line}" for line in output.splitlines() if line.strip()]
+        text.append("")
+        if code != 0:
+            failed.append(f"clkgen {name}")
 
     Path(arguments.out).write_text("\n".join(text) + "\n")
     if failed:
