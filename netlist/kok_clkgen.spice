@@ -32,11 +32,15 @@ xi5a n5 vss vss vdd vdd ck5_n sky130_fd_sc_hd__inv_1   $ squares the RC edge
 xblank clk ck5_n vss vss vdd vdd blank_n sky130_fd_sc_hd__nand2_2   $ two switch drivers
 cw_blank blank_n vss 5f   $ wire estimate
 
-* reset
-* Both cells track with their inputs in the dumps while rst_n is low, so the memory gates leave reset
-* charged to their quiescent value. A gate left near 0 V by the operating point turned the first code wrong.
-xrst rst_n vss vss vdd vdd rst sky130_fd_sc_hd__inv_1   $ two switch gates
-cw_rst rst vss 4f   $ wire estimate
+* rest
+* A cell whose value no later decision needs tracks with its input and outputs in the dumps: A from
+* cycle 8 to its sample in cycle 0, B from cycle 9 to its sample in cycle 1, and both during reset
+* (every request flop is cleared). An over-range frame leaves one side's memory gates near 0 V and its
+* cross mirror and loops railed, and a sample taken straight from that state was several uA off.
+xrsa phase_b_q vss vss vdd vdd rest_a sky130_fd_sc_hd__inv_1   $ A rests unless B samples
+xrsb cmp_en_q vss vss vdd vdd rest_b sky130_fd_sc_hd__inv_1   $ B rests while no digit is decided
+cw_rest_a rest_a vss 4f   $ wire estimate
+cw_rest_b rest_b vss 4f   $ wire estimate
 
 * request registers
 xfpa ckreg phase_a rst_n vss vss vdd vdd phase_a_q sky130_fd_sc_hd__dfrtp_1
@@ -50,7 +54,7 @@ cw_phase_b_q phase_b_q vss 4f   $ wire estimate
 
 * sampling switches, cell A
 * sb lags s by one light inverter, 0.17 ns at ss.
-xsa phase_a_q rst blank_n vss vss vdd vdd sa_n sky130_fd_sc_hd__o21ai_2   $ drives both output stages, blank path as in nand2_2
+xsa rest_a blank_n vss vss vdd vdd sa_n sky130_fd_sc_hd__nand2_2   $ drives both output stages
 xsa1 sa_n vss vss vdd vdd s_a sky130_fd_sc_hd__inv_4   $ 50 fF switch gates, under 0.2 ns edges
 xsa2 sa_n vss vss vdd vdd sa_p sky130_fd_sc_hd__inv_2   $ lightly loaded polarity stage
 xsa3 sa_p vss vss vdd vdd sb_a sky130_fd_sc_hd__inv_4   $ 50 fF dummy gates
@@ -58,7 +62,7 @@ cw_s_a s_a vss 5f   $ wire estimate
 cw_sb_a sb_a vss 5f   $ wire estimate
 
 * sampling switches, cell B
-xsb phase_b_q rst blank_n vss vss vdd vdd sb_n sky130_fd_sc_hd__o21ai_2   $ drives both output stages, blank path as in nand2_2
+xsb phase_b_q rest_b blank_n vss vss vdd vdd sb_n sky130_fd_sc_hd__o21ai_2   $ drives both output stages, blank path as in nand2_2
 xsb1 sb_n vss vss vdd vdd s_b sky130_fd_sc_hd__inv_4   $ 50 fF switch gates, under 0.2 ns edges
 xsb2 sb_n vss vss vdd vdd sb_p sky130_fd_sc_hd__inv_2   $ lightly loaded polarity stage
 xsb3 sb_p vss vss vdd vdd sb_b sky130_fd_sc_hd__inv_4   $ 50 fF dummy gates

@@ -82,7 +82,10 @@ def check_order(figures, vdd):
         ("no MDAC current in cycle 8", f["mdac_idle_v"] < 0.1 * vdd),
         ("both cells track during reset", f["reset_track_v"] > 0.9 * vdd),
         ("steering in the dumps during reset", f["reset_steer_v"] < 0.1 * vdd),
-        ("switches open from the release to the first frame", f["release_open_v"] < 0.1 * vdd),
+        ("both cells track from the release to the first frame", f["release_track_v"] > 0.9 * vdd),
+        ("A tracks in cycles 8 and 9, B in cycles 9 and 0", f["rest_track_v"] > 0.9 * vdd),
+        ("a resting cell's outputs stay in its dump", f["rest_steer_v"] < 0.1 * vdd),
+        ("B holds through cycle 8", f["hold_b8_v"] < 0.1 * vdd),
         ("sequencer gives valid and code 128", f["valid_v"] > 0.9 * vdd
          and f["code7_v"] > 0.9 * vdd and f["code6_v"] < 0.1 * vdd),
         ("first frame after a reset in the non-overlap window gives valid and code 128",

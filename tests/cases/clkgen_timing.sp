@@ -121,7 +121,17 @@ meas tran strobe_idle_v max v(strobe) from=901n to=1099n
 meas tran strobe_idle9_v max v(strobe) from=2701n to=2899n
 meas tran mdac_idle_v max v(toa) from=2503n to=2699n
 
-* reset: both cells track, steering in the dumps, switches open from release to the first frame
+* rest: A tracks in cycles 8 and 9, B in cycles 9 and 0, each with its outputs in its dump
+meas tran rest_a8_v find v(s_a) at=2600n
+meas tran rest_a9_v find v(s_a) at=2800n
+meas tran rest_b9_v find v(s_b) at=2800n
+meas tran rest_b0_v find v(s_b) at=1000n
+meas tran hold_b8_v find v(s_b) at=2600n
+meas tran rest_drva_v max v(drv_a) from=2503n to=2899n
+meas tran rest_drvb_v max v(drv_b) from=2703n to=2899n
+meas tran rest_drvb0_v max v(drv_b) from=903n to=1099n
+
+* reset: both cells track, steering in the dumps, and both keep tracking from the release to the first frame
 meas tran reset_sa_v min v(s_a) from=110n to=295n
 meas tran reset_sb_v min v(s_b) from=110n to=295n
 meas tran reset2_sa_v min v(s_a) from=3310n to=3495n
@@ -131,10 +141,11 @@ meas tran reset2_drvb_v max v(drv_b) from=3310n to=3700n
 meas tran reset2_ina_v max v(ina) from=3310n to=3700n
 meas tran reset2_toa_v max v(toa) from=3310n to=3700n
 meas tran reset2_tob_v max v(tob) from=3310n to=3700n
-meas tran release_sa_v max v(s_a) from=340n to=899n
-meas tran release_sb_v max v(s_b) from=340n to=899n
-meas tran release2_sa_v max v(s_a) from=3710n to=4299n
-meas tran release2_sb_v max v(s_b) from=3710n to=4299n
+* mid-cycle samples, away from the break at each edge
+meas tran release_sa_v find v(s_a) at=600n
+meas tran release_sb_v find v(s_b) at=600n
+meas tran release2_sa_v find v(s_a) at=4000n
+meas tran release2_sb_v find v(s_b) at=4000n
 meas tran valid2_v max v(valid) from=6100n to=6500n
 meas tran code7_2_v find v(code7) at=6350n
 meas tran code6_2_v find v(code6) at=6350n
@@ -178,11 +189,15 @@ let window_start_ns = vecmin(window) * 1e9
 let idd_ua = -idd_mean * 1e6
 compose reset_track values $&reset_sa_v $&reset_sb_v $&reset2_sa_v $&reset2_sb_v
 compose reset_steer values $&reset2_drva_v $&reset2_drvb_v $&reset2_ina_v $&reset2_toa_v $&reset2_tob_v
-compose release_open values $&release_sa_v $&release_sb_v $&release2_sa_v $&release2_sb_v
+compose release_track values $&release_sa_v $&release_sb_v $&release2_sa_v $&release2_sb_v
+compose rest_track values $&rest_a8_v $&rest_a9_v $&rest_b9_v $&rest_b0_v
+compose rest_steer values $&rest_drva_v $&rest_drvb_v $&rest_drvb0_v
 let reset_track_v = vecmin(reset_track)
 let reset_steer_v = vecmax(reset_steer)
-let release_open_v = vecmax(release_open)
-foreach figure s_fall_ns s_fall2_ns s_rise_ns nonoverlap_ns sb_skew_ns steer_first_ns steer_last_ns mdac_off_ns clr_end_ns strobe_start_ns load_start_ns load_end_ns window_start_ns idd_ua reset_track_v reset_steer_v release_open_v
+let release_track_v = vecmin(release_track)
+let rest_track_v = vecmin(rest_track)
+let rest_steer_v = vecmax(rest_steer)
+foreach figure s_fall_ns s_fall2_ns s_rise_ns nonoverlap_ns sb_skew_ns steer_first_ns steer_last_ns mdac_off_ns clr_end_ns strobe_start_ns load_start_ns load_end_ns window_start_ns idd_ua reset_track_v reset_steer_v release_track_v rest_track_v rest_steer_v hold_b8_v
   print $figure
 end
 .endc
