@@ -121,15 +121,15 @@ meas tran strobe_idle_v max v(strobe) from=901n to=1099n
 meas tran strobe_idle9_v max v(strobe) from=2701n to=2899n
 meas tran mdac_idle_v max v(toa) from=2503n to=2699n
 
-* rest: A tracks in cycles 8 and 9, B in cycles 9 and 0, each with its outputs in its dump
+* rest: A tracks in cycles 8 and 9, B in cycles 9 and 0, each with its outputs in its dump from the make on
 meas tran rest_a8_v find v(s_a) at=2600n
 meas tran rest_a9_v find v(s_a) at=2800n
 meas tran rest_b9_v find v(s_b) at=2800n
 meas tran rest_b0_v find v(s_b) at=1000n
 meas tran hold_b8_v find v(s_b) at=2600n
-meas tran rest_drva_v max v(drv_a) from=2503n to=2899n
-meas tran rest_drvb_v max v(drv_b) from=2703n to=2899n
-meas tran rest_drvb0_v max v(drv_b) from=903n to=1099n
+meas tran rest_drva_v max v(drv_a) from=2510n to=2899n
+meas tran rest_drvb_v max v(drv_b) from=2710n to=2899n
+meas tran rest_drvb0_v max v(drv_b) from=910n to=1099n
 
 * reset: both cells track, steering in the dumps, and both keep tracking from the release to the first frame
 meas tran reset_sa_v min v(s_a) from=110n to=295n
