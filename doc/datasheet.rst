@@ -16,6 +16,10 @@ current, the comparator pair decides a digit d in {-1, 0, +1} on the holding cel
 adds -d FS to the sampling cell's input, so the residue follows r(k+1) = 2 r(k) - d(k+1) FS. Cycle 8
 decides the last digit and cycle 9 is idle while the sequencer adds the digits into the code.
 
+A cell whose value no later decision needs tracks with no input and its outputs in its dump: A in
+cycles 8 and 9, B in cycles 9 and 0. Every frame therefore starts from quiescent cells, and an over-range
+input reads 0 or 255 without disturbing the next conversion (checked at x = +/-24 uA).
+
 The memory cell is the regulated class-A differential cell of the 0.5 um converter (Current mode ADC
 design in a 0.5-um CMOS process, section 3.1). Its input diodes are regulated as flipped voltage
 followers, so every drain that carries signal sits at one voltage (VX, 0.38 to 0.52 V over corners).
@@ -36,9 +40,9 @@ digit, which is decided against the -FS/4 threshold instead of zero. The code is
 
     code = 128 + sum(d(k) 2^(7-k), k = 1..7) - [d(8) = -1], clamped to 0..255.
 
-For example, x = +10 uA gives 208 and x = -15 uA gives 8. While ``rst_n`` is low both cells track with
-their outputs in the dumps, so the memory gates leave reset charged and the first code after reset is
-valid.
+For example, x = +10 uA gives 208 and x = -15 uA gives 8. While ``rst_n`` is low, and from its release
+to the first frame, both cells track with their outputs in the dumps, so the memory gates leave reset
+charged and the first code after reset is valid.
 
 Ports
 -----

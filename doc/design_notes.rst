@@ -221,13 +221,33 @@ conv over its CPU budget.
   points by 28 % with no saving in time (two-frame decks at tt), so neither was kept.
 
 Over-range recovery lost with the matched memory cell.
-  On the first cut's memory cell and MDAC, overrange read 11 for 8 and 245 for 248 at ff (3 LSB), the
-  same codes conv gave at ff with no over-range frame before them, so that miss was the gain error.
-  With the present blocks conv reads 1 LSB at ff, but the conversion after a +24 uA frame reads 0 for 8
-  and after a -24 uA frame 255 for 248, 8 LSB at tt and ss and 12 at ff (clean-clone run of make test).
-  About 1 uA of the over-range frame reaches the next sample. The memory devices lost their MIM
-  capacitors, the CMFB is faster and the MDAC mains have drain amplifiers, and which of them holds the
-  charge is not traced yet, so there is no fix yet and the row is pending.
+  The conversion after a +24 uA frame read 0 for 8 and after a -24 uA frame 255 for 248, 8 LSB at tt
+  and ss and 12 at ff (clean-clone run of make test). A two-frame deck at tt (+24 uA, then x = -14.97
+  uA, every inner node saved) traced it to the memory cells, not to the MDAC: its drain amplifiers'
+  gates, the bias lines and the MDAC dump were at their normal values before the next sample. The
+  over-range residues cut off the n side of both cells, and a cell only tracks while it samples, so
+  at the end of the frame both n-side memory gates still sat at 94 mV (0.63 V after a normal frame),
+  the cross-copy cascode node kn was railed and the n-side cross mirror gave no current. When A then
+  sampled, its 2 pF of memory gate pulled the diode's gate down, the diode turned off and a_n rose to
+  1.04 V. A's outputs sat in its local dump, which sources only 8 uA, so with the cross mirror off the
+  dump fell to 54 mV and the memory devices ended the sample in triode. Their drains returned to VX in
+  hold, and B's own first sample lifted b_n, and with it A's held drain, to 1.15 V, so the floating
+  gates ended 13 mV (n) and 8 mV (p) above their values after a normal frame. A then held 59.0 and 20.4 uA against 47.3 and 17.4 uA after a
+  normal frame. The first cut hid this behind a 1.3 pF MIM capacitor on each gate of four times
+  smaller memory devices, which is likely why it recovered (not simulated again).
+
+  The fix is in the clock generator. A cell whose value no later decision needs now tracks with its
+  input and outputs in the dumps: A in cycles 8 and 9 before its sample in cycle 0, B in cycles 9 and
+  0 before its sample in cycle 1. A then starts its sample from the quiescent state, and A's held
+  currents after the +24 uA frame are 47.30 and 17.40 uA, within 1 nA of those after a normal frame,
+  so the next code is 9 as after a normal frame (same deck). B needs both of its cycles, because its
+  n-side drain amplifier is still moving at the end of cycle 9. overrange now reads 9 for 8 and 247 for
+  248 at tt, ss and ff (1 LSB at each, signoff sim of the overrange bench), the codes that conv gives
+  at those inputs without an over-range frame before them.
+
+  The memory cell's local dump still sources only its 8 uA, so it is not yet the +/-64 uA dump that
+  the first review's F9 asks for. With the rest cycles its collapse stays inside the over-range frame,
+  which reads 0 or 255 anyway, and a dump that sources more would add devices to kok_mem.
 
 MDAC source slower after a pulled output.
   With the drain amplifiers at 0.6 uA, the source current at ff is 78 nA off 50 ns after its output has
