@@ -103,6 +103,14 @@ Common-mode step at the start of each sample.
   125 C, ss 1.98 V -40 C and ss 1.98 V 125 C (72 to 77 nA before). At ss, 1.62 V, 125 C it is 50.5 nA,
   so the 45 nA kept for extraction is not reached at two crossings.
 
+  The Icm = +4 uA frame gives 50.5 nA there against 27.0 nA for the same x = 16 uA without common
+  mode, and a faster CMFB helps that frame but not the full-scale frames. With the CMFB capacitor at
+  22, 21, 20 and 17 um (24 now) the worst frame of mem at ss, 1.62 V, 125 C read 44.8, 41.1, 40.7 and 62.9
+  nA, while the x = -16 uA frame rose from 19.9 to 29.5, 32.8, 40.7 and 62.9 nA.
+  At 21 um the ss, 1.98 V, 125 C crossing read 39.0 nA, but the CMFB margin fell from 62.7 to 58.4
+  degrees at tt and from 60.0 to 55.7 degrees at ff (stab), below the 60 degrees planned at tt. The
+  capacitor stays at 24 um, and the margin for extraction is still missing at the two hot ss crossings.
+
 Copy ratio across corners.
   With l = 2 memory devices the two-device series copy read 1.2 % high at tt and 12 % high at ff,
   125 C. The copy is now one device with half the memory device's fingers at its length, exact by
