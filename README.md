@@ -63,7 +63,7 @@ The project's own rows, also judged by `signoff run`:
 | mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -1.22..1.03 % | -1.47..1.18 % | -1.81..1.73 % | missed |
 | mdac_full_scale | -0.6 to 0.6 % | -0.05 % | -0.05 % | -0.07 % | met |
 | bias_line_resistance (1.62 V) | at least 80 MOhm | 313 MOhm | 238 MOhm | 383 MOhm | met |
-| over_range | at most 2 LSB | 8 LSB | 8 LSB | 12 LSB | missed |
+| over_range | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | met |
 
 The sixteen inputs sit at code centres from 8 to 248 and read 9, 25, 41, 57, 72 ... 184, 199, 215, 231,
 247 at tt, so the converter's gain error is about -0.8 %, of which the bench reference's 20 MOhm
@@ -72,8 +72,9 @@ first frame after reset is judged like every other. Other figures printed in the
 copy gain error, switch overdrive at the 52 uA case 190 mV at ss (`mem.sw_ov_mv`), memory cell
 current 272 uA at tt (`mem.cell_current_ua`), and the worst time from a sampling switch's fall to the
 next steering change 1.25 ns at ff, 1.72 ns at tt and 3.24 ns at ss (`conv.steer_margin_ns`).
-The conversion after an over-range frame is off by 8 to 12 LSB with the present memory cell and MDAC
-(`over_range`, pending), while the first cut's blocks recovered within 1 LSB at tt.
+The over_range figures come from `signoff sim` runs of the overrange bench after the clock generator
+began resting the memory cells in their idle cycles; the clean-clone run before that change read 8, 8
+and 12 LSB. The other rows were not rerun in full after it (Design notes, over-range recovery).
 `make crossings` ran mem, cmp and mdac at six crossings (`doc/crossings.rst`): the held output is at
 most 50.5 nA there (ss, 1.62 V, 125 C), above the 45 nA that leaves 25 % for extraction. The review
 cases and the test or run that covers each are in the Design review document in `doc/`.
