@@ -251,7 +251,8 @@ Over-range recovery lost with the matched memory cell.
   so the next code is 9 as after a normal frame (same deck). B needs both of its cycles, because its
   n-side drain amplifier is still moving at the end of cycle 9. overrange now reads 9 for 8 and 247 for
   248 at tt, ss and ff (1 LSB at each, signoff sim of the overrange bench), the codes that conv gives
-  at those inputs without an over-range frame before them.
+  at those inputs without an over-range frame before them. A +32 uA (2 FS) frame followed by x =
+  -14.97 uA read 9 for 8 at ss and ff in the two-frame deck.
 
   The memory cell's local dump still sources only its 8 uA, so it is not yet the +/-64 uA dump that
   the first review's F9 asks for. With the rest cycles its collapse stays inside the over-range frame,

@@ -70,7 +70,9 @@ First review
      - moderate
      - An input of +2 FS drives a dump with up to 64 uA and pulls the CMFB; recovery was unbudgeted.
      - Dumps are regulated nodes for +/-64 uA; the next conversion must be within 2 LSB.
-     - ``overrange`` at tt, ss, ff (own row ``over_range``, missed at 8 to 12 LSB and pending).
+     - ``overrange`` at tt, ss, ff at +/-24 uA (own row ``over_range``, 1 LSB at each); a +32 uA
+       frame followed by x = -14.97 uA read 9 for 8 at ss and ff in a two-frame deck outside the bench.
+       The memory cell's local dump still sources only 8 uA (Design notes).
    * - F10
      - minor
      - A.outp wired to B.inp gives a residue gain of -2 (code 170 for 208 at x = 10 uA).
