@@ -23,8 +23,10 @@ xdut vdd vss iinp iinn a_p a_n b_p b_n dump ib_mdac dhi dlo load toa tob ina ina
 * memory inputs held at VX through 1 kOhm; the sources move to the MDAC's own VX replica below
 vap hap vss 0.45
 rap hap a_p 1k
-van han vss 0.45
+van han pull 0.45
 ran han a_n 1k
+* pulls a_n 1.05 V above VX for 15 ns in the transient below, and is 0 V at every operating point
+vpull pull vss pwl(0 0 200n 0 201n 1.05 215n 1.05 216n 0)
 vbp hbp vss 0.45
 rbp hbp b_p 1k
 vbn hbn vss 0.45
@@ -121,5 +123,18 @@ let fs_mean = $fs_sum / 4
 echo "fs_ua = $&fs_mean"
 echo "fs_err_pct = $worst"
 echo "fs_cm_ua = $worst_cm"
+
+* source recovery: d = +1 into cell A, whose n input is pulled up for 15 ns at 200 ns
+alter vline dc = 0.8
+alter vtoa dc = $supply
+alter vtob dc = 0
+alter vdhi dc = $supply
+alter vdlo dc = $supply
+tran 0.1n 320n 0 0.2n
+let source = (v(a_n) - v(han)) / 1k
+meas tran source_before avg source from=170n to=195n
+meas tran source_after find source at=266n
+let src_recovery_na = abs(source_after - source_before) * 1e9
+echo "src_recovery_na = $&src_recovery_na"
 .endc
 .end

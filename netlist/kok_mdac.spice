@@ -128,7 +128,7 @@ XSP5 psrc gdump dump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * A cell input pulled above the source's reach cut its switch off, psrc rose to vdd and the mains lost
 * their Vsd, and the drain amplifiers took over 50 ns to hand the current back. The diode takes the
 * source current into the dump about a threshold above VX, and stays off near VX.
-XCLS psrc psrc dump vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ below 0.1 nA at VX at ff 125 C
+XCLS psrc psrc dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and w/l=4 hold psrc within reach of the cascode at ff 1.62 V, 0.1 nA at VX
 
 * input steering
 XSI1 iinp gin a_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
