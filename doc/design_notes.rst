@@ -259,10 +259,21 @@ Over-range recovery lost with the matched memory cell.
   which reads 0 or 255 anyway, and a dump that sources more would add devices to kok_mem.
 
 MDAC source slower after a pulled output.
-  With the drain amplifiers at 0.6 uA, the source current at ff is 78 nA off 50 ns after its output has
-  been pulled to 1.5 V for 15 ns (14 nA with the plain cascode), and 4.6 nA off at 100 ns, before the
-  memory samples. Twice and four times the amplifier current gave 32 and 20 nA, and removing the gate
-  capacitors made the loop ring, so 0.6 uA is kept and the plan's 15 nA within 50 ns is pending.
+  With the drain amplifiers at 0.6 uA, the source current at ff was 78 nA off 50 ns after its output had
+  been pulled to 1.5 V for 15 ns (14 nA with the plain cascode). Twice and four times the amplifier
+  current gave 32 and 20 nA, and removing the gate capacitors made the loop ring. The amplifiers were
+  not the cause. Once the output rose above what the NMOS switch passes, nothing took the source
+  current, psrc rose to 1.97 V and the mains' drains (ks1, ks2) to within 10 mV of vdd. On release the
+  drains fell by 0.28 V, which kicked the amplifier gates (gs1, gs2) 60 mV below their operating point
+  through the cascodes' gate capacitance, and the mains, which sit near the edge of saturation, turned
+  the remaining few mV of Vsd into tens of nA while the 0.6 uA loops recovered.
+
+  An lvt diode (w = 4, l = 1) from psrc to the MDAC dump now takes the source current about a threshold
+  above VX, so the cascodes keep their Vsd. It carries about 0.1 nA at VX and leaves the full scale
+  unchanged within 0.0003 %. The mdac bench now prints the source current 50 ns after a 15 ns pull of
+  its output 1.05 V above VX (src_recovery_na): 73.9 and 83.2 nA at ff and at ff 1.62 V before the
+  diode, 4.4 and 9.0 nA with it, and 6.7, 8.7 and 7.0 nA at tt, tt 1.62 V and ss. A plain nfet_01v8
+  at w = l = 1 first left 24.7 nA at ff 1.62 V, because it needed about 1 V of Vgs for 16 uA there.
 
 MDAC bias that stayed off.
   The MDAC's cascode gate vcp was pulled down by a device mirrored from a branch that vcp itself
