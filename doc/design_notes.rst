@@ -103,6 +103,14 @@ Common-mode step at the start of each sample.
   125 C, ss 1.98 V -40 C and ss 1.98 V 125 C (72 to 77 nA before). At ss, 1.62 V, 125 C it is 50.5 nA,
   so the 45 nA kept for extraction is not reached at two crossings.
 
+  The Icm = +4 uA frame gives 50.5 nA there against 27.0 nA for the same x = 16 uA without common
+  mode, and a faster CMFB helps that frame but not the full-scale frames. With the CMFB capacitor at
+  22, 21, 20 and 17 um (24 now) the worst frame of mem at ss, 1.62 V, 125 C read 44.8, 41.1, 40.7 and 62.9
+  nA, while the x = -16 uA frame rose from 19.9 to 29.5, 32.8, 40.7 and 62.9 nA.
+  At 21 um the ss, 1.98 V, 125 C crossing read 39.0 nA, but the CMFB margin fell from 62.7 to 58.4
+  degrees at tt and from 60.0 to 55.7 degrees at ff (stab), below the 60 degrees planned at tt. The
+  capacitor stays at 24 um, and the margin for extraction is still missing at the two hot ss crossings.
+
 Copy ratio across corners.
   With l = 2 memory devices the two-device series copy read 1.2 % high at tt and 12 % high at ff,
   125 C. The copy is now one device with half the memory device's fingers at its length, exact by
@@ -221,19 +229,51 @@ conv over its CPU budget.
   points by 28 % with no saving in time (two-frame decks at tt), so neither was kept.
 
 Over-range recovery lost with the matched memory cell.
-  On the first cut's memory cell and MDAC, overrange read 11 for 8 and 245 for 248 at ff (3 LSB), the
-  same codes conv gave at ff with no over-range frame before them, so that miss was the gain error.
-  With the present blocks conv reads 1 LSB at ff, but the conversion after a +24 uA frame reads 0 for 8
-  and after a -24 uA frame 255 for 248, 8 LSB at tt and ss and 12 at ff (clean-clone run of make test).
-  About 1 uA of the over-range frame reaches the next sample. The memory devices lost their MIM
-  capacitors, the CMFB is faster and the MDAC mains have drain amplifiers, and which of them holds the
-  charge is not traced yet, so there is no fix yet and the row is pending.
+  The conversion after a +24 uA frame read 0 for 8 and after a -24 uA frame 255 for 248, 8 LSB at tt
+  and ss and 12 at ff (clean-clone run of make test). A two-frame deck at tt (+24 uA, then x = -14.97
+  uA, every inner node saved) traced it to the memory cells, not to the MDAC: its drain amplifiers'
+  gates, the bias lines and the MDAC dump were at their normal values before the next sample. The
+  over-range residues cut off the n side of both cells, and a cell only tracks while it samples, so
+  at the end of the frame both n-side memory gates still sat at 94 mV (0.63 V after a normal frame),
+  the cross-copy cascode node kn was railed and the n-side cross mirror gave no current. When A then
+  sampled, its 2 pF of memory gate pulled the diode's gate down, the diode turned off and a_n rose to
+  1.04 V. A's outputs sat in its local dump, which sources only 8 uA, so with the cross mirror off the
+  dump fell to 54 mV and the memory devices ended the sample in triode. Their drains returned to VX in
+  hold, and B's own first sample lifted b_n, and with it A's held drain, to 1.15 V, so the floating
+  gates ended 13 mV (n) and 8 mV (p) above their values after a normal frame. A then held 59.0 and 20.4 uA against 47.3 and 17.4 uA after a
+  normal frame. The first cut hid this behind a 1.3 pF MIM capacitor on each gate of four times
+  smaller memory devices, which is likely why it recovered (not simulated again).
+
+  The fix is in the clock generator. A cell whose value no later decision needs now tracks with its
+  input and outputs in the dumps: A in cycles 8 and 9 before its sample in cycle 0, B in cycles 9 and
+  0 before its sample in cycle 1. A then starts its sample from the quiescent state, and A's held
+  currents after the +24 uA frame are 47.30 and 17.40 uA, within 1 nA of those after a normal frame,
+  so the next code is 9 as after a normal frame (same deck). B needs both of its cycles, because its
+  n-side drain amplifier is still moving at the end of cycle 9. overrange now reads 9 for 8 and 247 for
+  248 at tt, ss and ff (1 LSB at each, signoff sim of the overrange bench), the codes that conv gives
+  at those inputs without an over-range frame before them. A +32 uA (2 FS) frame followed by x =
+  -14.97 uA read 9 for 8 at ss and ff in the two-frame deck.
+
+  The memory cell's local dump still sources only its 8 uA, so it is not yet the +/-64 uA dump that
+  the first review's F9 asks for. With the rest cycles its collapse stays inside the over-range frame,
+  which reads 0 or 255 anyway, and a dump that sources more would add devices to kok_mem.
 
 MDAC source slower after a pulled output.
-  With the drain amplifiers at 0.6 uA, the source current at ff is 78 nA off 50 ns after its output has
-  been pulled to 1.5 V for 15 ns (14 nA with the plain cascode), and 4.6 nA off at 100 ns, before the
-  memory samples. Twice and four times the amplifier current gave 32 and 20 nA, and removing the gate
-  capacitors made the loop ring, so 0.6 uA is kept and the plan's 15 nA within 50 ns is pending.
+  With the drain amplifiers at 0.6 uA, the source current at ff was 78 nA off 50 ns after its output had
+  been pulled to 1.5 V for 15 ns (14 nA with the plain cascode). Twice and four times the amplifier
+  current gave 32 and 20 nA, and removing the gate capacitors made the loop ring. The amplifiers were
+  not the cause. Once the output rose above what the NMOS switch passes, nothing took the source
+  current, psrc rose to 1.97 V and the mains' drains (ks1, ks2) to within 10 mV of vdd. On release the
+  drains fell by 0.28 V, which kicked the amplifier gates (gs1, gs2) 60 mV below their operating point
+  through the cascodes' gate capacitance, and the mains, which sit near the edge of saturation, turned
+  the remaining few mV of Vsd into tens of nA while the 0.6 uA loops recovered.
+
+  An lvt diode (w = 4, l = 1) from psrc to the MDAC dump now takes the source current about a threshold
+  above VX, so the cascodes keep their Vsd. It carries about 0.1 nA at VX and leaves the full scale
+  unchanged within 0.0003 %. The mdac bench now prints the source current 50 ns after a 15 ns pull of
+  its output 1.05 V above VX (src_recovery_na): 73.9 and 83.2 nA at ff and at ff 1.62 V before the
+  diode, 4.4 and 9.0 nA with it, and 6.7, 8.7 and 7.0 nA at tt, tt 1.62 V and ss. A plain nfet_01v8
+  at w = l = 1 first left 24.7 nA at ff 1.62 V, because it needed about 1 V of Vgs for 16 uA there.
 
 MDAC bias that stayed off.
   The MDAC's cascode gate vcp was pulled down by a device mirrored from a branch that vcp itself
