@@ -36,7 +36,8 @@ clv valid 0 10f
 set num_threads=1
 option klu
 option reltol=1e-3
-tran 5n 20u 0 1n
+* No maxstep: the 1 ns limit held the quiet supply ramp to 10 000 points, and the figures agreed without it.
+tran 5n 20u
 
 * bias lines and regulation nodes, read as cycle means by the post script
 let bias_line_mema = v(xdut.ib_mema)
