@@ -82,9 +82,8 @@ rdoff drvoff_src drvoff 300
 
 .control
 set num_threads=1
-* Every decision's operating point needs gmin stepping, so the plain Newton start is skipped. The
-* records at tt were identical with and without it, in half the time.
-option noopiter
+* A cold operating point needs gmin stepping (800 Newton steps at tt). python/kokiva/cmp.py runs
+* the deck with nodesets from one operating point, from which each decision converges directly.
 save dhi dlo vdd
 
 * four searches: comparator, digit read, residue held by B before the decision
