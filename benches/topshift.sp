@@ -4,10 +4,9 @@
 * Inputs in uA, written by python/kokiva/topshift.py from the MDAC full scale measured at each supply.
 .param x_low_1=15.80 x_low_2=15.86 x_high_1=15.80 x_high_2=15.86
 
-* own supply: 1.62 V for frames 0 to 2, a 1 us ramp in frame 3, 1.98 V for frames 4 and 5
-* Frame k starts at 1.6 us + k 2 us; frame 0 is the warm-up after reset. The sequencer's bridges keep
-* the corner's vdd as their logic level.
-vdd vdd 0 pwl(0 1.62 7.7u 1.62 8.7u 1.98)
+* own supply: 1.62 V for frames 0 and 1, a 1 us ramp in frame 2, 1.98 V for frames 3 and 4
+* Frame k starts at 1.6 us + k 2 us. The sequencer's bridges keep the corner's vdd as their logic level.
+vdd vdd 0 pwl(0 1.62 5.7u 1.62 6.7u 1.98)
 iref vdd iref 8u
 rref vdd iref 20meg
 
@@ -17,8 +16,8 @@ vrst rstsrc 0 pwl(0 0 1.05u 0 1.051u {vdd})
 rrst rstsrc rst_n 1k
 
 * sense mirror model; each input changes in cycle 9 of the frame before
-vx vx 0 pwl(0 {x_low_1} 5.45u {x_low_1} 5.46u {x_low_2} 7.45u {x_low_2} 7.46u {x_high_1}
-+ 11.45u {x_high_1} 11.46u {x_high_2})
+vx vx 0 pwl(0 {x_low_1} 3.45u {x_low_1} 3.46u {x_low_2} 5.45u {x_low_2} 5.46u {x_high_1}
++ 9.45u {x_high_1} 9.46u {x_high_2})
 gxp 0 iinp vx 0 1u
 gxn iinn 0 vx 0 1u
 vmid mid 0 0.9
@@ -45,7 +44,7 @@ option klu
 option reltol=1e-3
 save v(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.cpa_p) v(xdut.cpa_n) v(xdut.cpb_p) v(xdut.cpb_n) v(xdut.xcmp.ra) v(xdut.xcmp.rb)
-tran 10n 13.6u 0 1n
+tran 10n 11.6u 0 1n
 
 * the script reads the comparator inputs and the codes from this table
 set wr_singlescale

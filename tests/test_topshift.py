@@ -68,7 +68,7 @@ def test_best_frame_in_both_orders():
 
 
 def test_shift_from_both_supplies_in_both_orders():
-    values = [(1, 0.1, 2.0, 15.900), (2, 0.1, -6.0, 15.950), (4, 0.1, -1.0, 15.960), (5, 0.1, 9.0, 15.990)]
+    values = [(0, 0.1, 2.0, 15.900), (1, 0.1, -6.0, 15.950), (3, 0.1, -1.0, 15.960), (4, 0.1, 9.0, 15.990)]
     low, high, shift = topshift.shift_na(readings(values))
     assert (low, high) == (15.900, 15.960)
     assert shift == pytest.approx(60.0)
@@ -78,7 +78,7 @@ def test_shift_from_both_supplies_in_both_orders():
 
 def test_no_frame_near_the_transition_fails():
     # d7 = -1 in one frame, the other outside the linear window
-    values = [(1, -0.1, 1.0, 15.9), (2, 0.1, 12.0, 15.9), (4, 0.1, 1.0, 15.9), (5, 0.1, 1.0, 15.9)]
+    values = [(0, -0.1, 1.0, 15.9), (1, 0.1, 12.0, 15.9), (3, 0.1, 1.0, 15.9), (4, 0.1, 1.0, 15.9)]
     with pytest.raises(MeasurementError):
         topshift.shift_na(readings(values))
 

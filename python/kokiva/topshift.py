@@ -11,8 +11,8 @@ from pathlib import Path
 from kokiva.conv_codes import MeasurementError, read_table
 
 SUPPLIES = (1.62, 1.98)
-# frames 1 and 2 run at 1.62 V, frame 3 ramps, frames 4 and 5 run at 1.98 V
-FRAMES = {1.62: (1, 2), 1.98: (4, 5)}
+# frames 0 and 1 run at 1.62 V, frame 2 ramps, frames 3 and 4 run at 1.98 V
+FRAMES = {1.62: (0, 1), 1.98: (3, 4)}
 FRAME_START_S = 1.6e-6
 FRAME_S = 2.0e-6
 CYCLE_S = 200e-9
