@@ -67,6 +67,7 @@ save v(vdd) i(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v
 option klu
 * The global reltol of 1e-4 gave the same codes and power at 1.8 times the CPU time.
 option reltol=1e-3
+* Keep the 1 ns maxstep. Without it frame 4 read 56 for 57 at tt, so the codes moved.
 tran 10n 33.8u 0 1n
 
 * power over the sixteen frames

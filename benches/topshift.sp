@@ -44,6 +44,7 @@ option klu
 option reltol=1e-3
 save v(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.cpa_p) v(xdut.cpa_n) v(xdut.cpb_p) v(xdut.cpb_n) v(xdut.xcmp.ra) v(xdut.xcmp.rb)
+* Keep the 1 ns maxstep. Without it the last frame (16.02 uA at 1.98 V, tt, -40 C) converted to 223 for 255.
 tran 10n 11.6u 0 1n
 
 * the script reads the comparator inputs and the codes from this table
