@@ -133,7 +133,8 @@ def test_operating_point_and_nodesets():
     voltages = stab.read_operating_point(RAW)
     assert voltages["v(xa.yp)"] == pytest.approx(0.652)
     assert voltages["i(vdd)"] == pytest.approx(-3e-4)
-    assert stab.nodesets(voltages) == [".nodeset v(vdd)=1.8", ".nodeset v(xa.yp)=0.652"]
+    assert stab.nodesets(voltages) == [".nodeset v(vdd)=1.8", ".nodeset v(xa.yp)=0.652",
+                                       ".nodeset v(m.xa.xm1p.msky130_fd_pr__nfet_01v8#body)=0.1"]
 
 
 @pytest.mark.parametrize("text", ["", RAW.replace("Values:", "Data:"), RAW.replace("0.652", "x"),
