@@ -274,3 +274,50 @@ stab at 15 minutes a corner.
 Comparator bench at 66 s a sample.
   Each decision's transient started with a plain Newton solve that failed before gmin stepping. cmp now
   skips the plain start (option noopiter), which halves the time with identical records at tt.
+
+Converter benches at four times their CPU budget.
+  conv took 49 CPU-min at tt on a loaded machine against its budget of 12. A two-frame copy of the
+  deck (5.6 us, with rusage) shows where the time goes. Device evaluation takes 80 % of it and the
+  factorization 10 %, over 4577 equations and 829 transistors, of which the standard cells of
+  kok_clkgen are 392. Every one of them is evaluated in every Newton step, switching or not. The run
+  had 13 200 accepted and 3 800 rejected time points, and 5.9 Newton steps for each accepted one.
+  After the first frame 40 % of the points fall within 5 ns after a clock edge, where the cells switch
+  and the Newton steps are most. After the rising edge these are the break at 0.5 ns, the register
+  clock at 2.5 ns and the make at 4.5 ns, and after the falling edge the sequencer's outputs at 0.5 ns
+  and the register clock at 2.5 ns. The other points are held at 1 ns by the maxstep of the tran line.
+  The 1.6 us before the first frame hold 25 % of the two-frame deck's points but only 4 % of conv's.
+  The reference node sits on the tree's diode, so we expect its 20 MOhm to add no slow time constant,
+  and the operating point starts it settled.
+
+  ngspice lowers trtol from 7 to 1 as soon as XSPICE devices are present, so the cells' edges are
+  followed in steps of a few ps. Raising it again (set xtrtol=7) ran the two-frame deck 2.7 times
+  faster, but its codes read 5 and 15 for 9 and 25, and with xtrtol=2 they read 32 and 22. Bypass
+  (option bypass=1) saved 27 % and kept both codes, but it moved the comparator's threshold in the cmp
+  deck from 4.03 to 5.06 uA, so it cannot be trusted with the comparator inside a converter either.
+  Gear integration was still running at 1.3 times the trapezoidal run's time and was stopped. Without
+  the 1 ns maxstep the whole conv deck took 20 % less CPU, but frame 4 read 56 for 57. The topshift
+  deck without the maxstep and without its warm-up frame read 223 for 255 in its last frame (16.02 uA
+  at 1.98 V), while the same deck with the maxstep read 255. So no option was changed in conv, and
+  conv stays over its budget until the clock generator is cheaper to simulate. A move of 1 LSB at an
+  input near a code edge is expected, but a move of 32 LSB for a change of step size points to a race
+  in the swap that the step size decides. It is not traced yet.
+
+topshift spent a warm-up frame.
+  The topshift deck converted a warm-up frame after reset before its two frames at 1.62 V, from before
+  the reset fix of the memory gates. Without it the run is 11.6 us instead of 13.6 us. At tt, -40 C
+  on the same inputs both runs read codes 254, 255, 254 and 255, and the shift was 36.38 against
+  36.52 nA, in 1014 against 1116 CPU-s.
+
+cmp spent half its time on operating points.
+  Each of the 24 decisions of a cmp run found its own operating point with gmin stepping (804 Newton
+  steps at tt), which was half of the run. The bench is now a command, python/kokiva/cmp.py, that finds
+  one operating point at the first decision and runs the same deck with it as nodesets. Every
+  decision then converges in 7 Newton steps. In ten samples at tt every decision record was the same
+  as before, and a sample took 30 instead of 80 CPU-s.
+
+stab spent most of its time on operating points.
+  Every ac sweep of stab finds its operating point again, and with nodesets on the circuit's nodes
+  alone this took 38 Newton steps, because the devices' inner nodes (NAME#body and the like) started
+  from zero. With nodesets on every node it takes 8. At tt the 150 loop margins and crossovers were
+  the same, and the run took 223 instead of 459 CPU-s. The 300 sweeps and the 11 decks' parsing still
+  hold it far above 30 s.

@@ -110,27 +110,31 @@ repository is signed off yet.
 
 ## Benches and CPU time
 
-| Bench | Runs a landing | Time a run | Plan's budget a run |
-|---|---|---|---|
-| conv | 3 corners | 53 to 54 min | 12 min |
-| mem | 3 corners | 1.5 to 1.7 min | 2 min |
-| memmatch | 30 samples at 3 corners | 12 to 23 s | none |
-| cmp | 30 samples at 3 corners | 57 to 121 s | 20 s |
-| mdac | 3 corners, and at 1.62 V | 3 to 4 s | none |
-| topshift | 3 corners at -40 and 125 C | 20 to 26 min | 10 min |
-| stab | 3 corners, again under the planted fault | 6.0 to 7.6 min | 30 s |
-| startup | 3 corners | 30 to 32 min at reltol 1e-4, 19 to 20 min at 1e-3 | 3 min |
-| overrange | 3 corners | 16 to 17 min | none |
+| Bench | Runs a landing | Time a run, clean-clone run | Time a run at tt, now | Plan's budget a run |
+|---|---|---|---|---|
+| conv | 3 corners | 53 to 54 min | 49 min (unchanged) | 12 min |
+| mem | 3 corners | 1.5 to 1.7 min | | 2 min |
+| memmatch | 30 samples at 3 corners | 12 to 23 s | | none |
+| cmp | 30 samples at 3 corners | 57 to 121 s | 30 s | 20 s |
+| mdac | 3 corners, and at 1.62 V | 3 to 4 s | | none |
+| topshift | 3 corners at -40 and 125 C | 20 to 26 min | 17 min | 10 min |
+| stab | 3 corners, again under the planted fault | 6.0 to 7.6 min | 3.7 min | 30 s |
+| startup | 3 corners | 30 to 32 min at reltol 1e-4, 19 to 20 min at 1e-3 | 12.3 min | 3 min |
+| overrange | 3 corners | 16 to 17 min | 11.3 min (unchanged) | none |
 
 Each run is one ngspice thread, so its time is its CPU time on a machine whose eight cores are all
-busy. The times come from the run folders of one `make test` on a clean clone, which took 96 minutes
+busy. The clean-clone times come from the run folders of one `make test`, which took 96 minutes
 of wall time (the sign-off's spec check 86 minutes, the planted fault 7) and about 660 CPU-minutes in all, against the plan's 190 CPU-minutes and 30-minute aim.
+The times "now" are single `signoff sim` runs at tt (topshift at -40 C, cmp per sample over ten
+samples) on a machine with five to eight busy cores, taken from the comparisons below. No whole
+`make test` has been run since, so its wall time with these changes is not measured.
 The same decks on a half-loaded machine ran about twice as fast (cmp 34 s a sample, stab 5 min), so
-much of the time is the machine's own contention. The conv, topshift, cmp and stab runs are over their
-budgets. conv carries the whole converter with the sequencer in d_cosim for 16 frames. It took 42 min
-a corner at reltol 1e-3 on the first cut's blocks beside other runs, and 53 to 54 min in this run with
-the present blocks; the cause is not traced yet. stab probes eleven loops, the differential ones in two
-modes, at five operating points in sample and in hold (300 sweeps against the first cut's 40).
+much of the time is the machine's own contention. conv, topshift, cmp, stab and startup are still over
+their budgets. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and most
+of its time is the evaluation of the clock generator's standard cells at the clock edges, with trtol
+held at 1 by ngspice because of the XSPICE devices (design notes, Converter benches at four times
+their CPU budget). stab probes eleven loops, the differential ones in two modes, at five operating
+points in sample and in hold (300 sweeps against the first cut's 40).
 
 The options were chosen by comparing codes and figures on the same netlist at both settings:
 
@@ -141,8 +145,17 @@ The options were chosen by comparing codes and figures on the same netlist at bo
 | cmp | `option noopiter` (gmin stepping without a failed plain start) | tt, means | thresholds 4.0312 and -4.0312 uA | identical decision records | 66, 34 s |
 | stab | operating points found once and given to each case's deck as nodesets | tt | 78.84 and 50.07 deg | 78.83 and 50.08 deg | 14.6, 5.0 min |
 | startup | `reltol=1e-3` in the deck | tt, ss, ff | settle 0 us, 4 conversions, code error 0 at each | the same at each | 30 to 32, 19 to 20 min |
+| conv | no 1 ns maxstep (tstep 10 ns limits) | tt | codes 9 25 41 57 72 ... 247, 1.42935 mW, margin 1.718 ns | frame 4 reads 56, others identical, 1.42963 mW, 1.718 ns | 48.9, 39.0 min, not taken |
+| startup | no 1 ns maxstep (tstep 5 ns limits) | tt | settle 0 us, 4 conversions, code error 0 | identical post-script output | 15.6, 12.3 min |
+| topshift | no warm-up frame and no 1 ns maxstep | tt, -40 C, same inputs | codes 254 255 254 255, shift 36.52 nA | codes 254 255 254 223, shift 36.85 nA | 18.6, 12.9 min, not taken |
+| topshift | no warm-up frame (maxstep kept) | tt, -40 C, same inputs | codes 254 255 254 255, transitions 15.95514 and 15.99165 uA, shift 36.52 nA | codes 254 255 254 255, 15.95511 and 15.99149 uA, shift 36.38 nA | 18.6, 16.9 min |
+| cmp | command bench: one operating point, then every decision from its nodesets | tt, 10 samples; tt, ss and ff means | thresholds 3.53..4.41 and -4.47..-3.66 uA over the samples | identical decision records in every sample and at each corner | 80, 30 s a sample; 99, 43 s at ss; 55, 40 s at ff |
+| stab | nodesets on the devices' inner nodes too | tt; ff | 150 loop margins, 62.69 and 50.03 deg; 60.00 and 48.03 deg at ff | identical lines at both | 7.6, 3.7 min; 4.2, 2.2 min at ff |
+| overrange | no 1 ns maxstep | tt | codes 255 0 0 255, input peak 213.4 mV for 15.5 ns | same codes, 212.3 mV for 15.3 ns | 11.3, 13.6 min, not taken |
 
 These comparisons ran beside other simulations, so their CPU times are longer than an idle machine's.
+The comparisons below the startup row at 1e-3 were made at tt only, except cmp (also the ss and ff means) and stab (also ff).
+The two-frame experiments behind the rejected options (trtol, bypass, gear) are in the design notes.
 overrange has run at `reltol=1e-3` from its start and was not compared at 1e-4. The startup
 comparison was made after the clean-clone run, so that run's startup times are at 1e-4.
 
@@ -153,7 +166,7 @@ comparison was made after the clean-clone run, so that run's startup times are a
 | `netlist/` | one SPICE subcircuit a block; `kokiva.spice` wires them and holds the sequencer's d_cosim instance |
 | `rtl/` | `kokiva_seq.sv`, the sequencer with redundant-digit correction, and its Makefile |
 | `benches/` | ngspice decks: conv, mem, memmatch, cmp, mdac, topshift, stab, startup, overrange |
-| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling, over-range recovery; the drivers of the command testbenches stab (loop probes) and topshift |
+| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling, over-range recovery; the drivers of the command testbenches cmp, stab (loop probes) and topshift |
 | `tools/gmid.py` | generator of the gm/ID tables in `doc/gmid/` (ngspice DC sweeps of the kit's models) |
 | `tools/crossings.py` | generator of `doc/crossings.rst`, with the crossing corners in `tools/crossings.toml` |
 | `signoff/` | configuration, locked limits, pending list |
