@@ -5,12 +5,18 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gmid check test signoff convert crossings clean
+.PHONY: all rtl layout gmid check test signoff convert crossings clean
 
-all: rtl
+all: rtl layout
 
 rtl:
 	$(MAKE) -C rtl
+
+# kok_mem drawn from its netlist with the kit's device generators; also redraws doc/kok_mem_layout.png
+layout: build/lay/kok_mem.gds
+
+build/lay/kok_mem.gds: layout/kok_mem.py netlist/kok_mem.spice
+	$(PYTHON) layout/kok_mem.py
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid

@@ -142,13 +142,4 @@ XCYN yn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCYD yd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* estimated wire loads
-cwvfvf vfvf vss 5f
-cwvcp vcp vss 10f
-cwnl nl vss 5f
-cwqp qp vss 5f
-cwqn qn vss 5f
-cwdump dump vss 10f
-cwop op vss 5f
-cwon on vss 5f
 .ends
