@@ -48,6 +48,10 @@ TRACK_PITCH = 0.8
 DEVICE_GAP = 2.0    # between device boxes, room for one S and one D stub
 WELL_GAP = 5.0      # between own-well cascodes, for the n-well spacing
 SPINE_GAP = 0.5
+ROW_LEFT = 0.8
+
+GATES = ("gp", "gn")
+CLOCKS = ("s", "sb", "drv", "drvb")
 
 
 def snap(value):
@@ -123,22 +127,22 @@ def mirror_row(pattern):
 
 
 ROWS = [
-    ("n", "XDM XCSP XCSN XLN XLS XVFC XSWP XDUP XSWN XDUN XBDP XBOP XBDN XBON".split()),
+    ("n", "XDM XCSP XCSN XVFC XBOP XBDN XBON XLS XSWP XDUP XLN XSWN XDUN XBDP".split()),
     ("n", memory_row(MEMORY)),
     ("n", memory_row(MEMORY[::-1])),
     ("n", memory_row(MEMORY[::-1])),
     ("n", memory_row(MEMORY)),
-    ("n", "XKP XKEP XSOP XSOP XSDP XSDP XSOP XSOP XSDP XSDP "
+    ("n", "XKP XKEP XSOP XSOP XSDP XSDP XSOP XSOP XSDP XSDP XMCP XAP XVFA XCN XVFT XDC XAN XMCN "
           "XSDN XSDN XSON XSON XSDN XSDN XSON XSON XKEN XKN".split()),
-    ("n", "XMCP XAP XVFA XCN XVFT XDC XAN XMCN".split()),
     ("w", "XQDP2 XQOP2 XQON2 XQDN2".split()),
     ("p", mirror_row(MIRROR)),
     ("p", mirror_row(MIRROR[::-1])),
     ("p", mirror_row(MIRROR[::-1])),
     ("p", mirror_row(MIRROR)),
-    ("p", "XALP2 XADP XAOP XBP2 XDB2 XLD XVF2 XBN2 XAON XADN XALN2".split()),
-    ("p", "XLF XVF1 XDB1 XBP1 XBN1 XJP1 XPB1 XCR1 XDJ1 XJN1 XBN1 XBP1 XDB1 XALP1 XALN1".split()),
-    ("p", "XCBP XJP2 XCAP XQCP2 XCD XPB2 XDJ2 XCR2 XCAN XQCN2 XJN2 XCBN".split()),
+    ("p", "XLF XVF1 XDB1 XBP1 XBN1 XJP1 XPB1 XALP1".split()),
+    ("p", "XALN1 XCR1 XDJ1 XJN1 XBN1 XBP1 XDB1".split()),
+    ("p", "XALP2 XADP XAOP XBP2 XDB2 XCBP XJP2 XCAP XQCP2 XCD XPB2 XDJ2 XCR2 XCAN XQCN2 XJN2 XCBN "
+          "XLD XVF2 XBN2 XAON XADN XALN2".split()),
 ]
 DUMMIES = {
     "DUMMY_N": (("nfet_01v8", 5.0, 2.0, 2), "vss"),
@@ -301,25 +305,33 @@ def place_device(shapes, device, x, y, nets):
     diff_bottom, diff_top = device.diff[1] + dy, device.diff[3] + dy
 
     # sources: met1 down to a met2 bar below the diffusion
+    # A device with its drain on its source (the switch dummies) takes every stripe down to the
+    # source bar and has no drain stub, so its gate sees the held node on one side only, as the
+    # switch's gate does.
     y_source = diff_bottom - 0.45
     x_source = left - 0.6
-    source_stripes = device.stripes[0::2]
-    for stripe in source_stripes:
-        cx = (stripe[0] + stripe[2]) / 2 + dx
+    tied = drain == source
+    source_stripes = device.stripes if tied else device.stripes[0::2]
+    centres = [(stripe[0] + stripe[2]) / 2 + dx for stripe in source_stripes]
+    for stripe, cx in zip(source_stripes, centres):
         shapes.rect(MET1, cx - 0.115, y_source, cx + 0.115, stripe[1] + dy + 0.05, source)
         shapes.via1(cx, y_source, source)
-    last = (source_stripes[-1][0] + source_stripes[-1][2]) / 2 + dx
-    shapes.rect(MET2, x_source - STUB / 2, y_source - 0.16, last + 0.16, y_source + 0.16, source)
+    if tied:
+        shapes.rect(MET1, centres[0] - 0.16, y_source - 0.16, centres[-1] + 0.16, y_source + 0.16, source)
+    shapes.rect(MET2, x_source - STUB / 2, y_source - 0.16, centres[-1] + 0.16, y_source + 0.16, source)
+    pins = [(source, x_source, y_source)]
 
     # drains: met2 bar across the middle of the drain stripes
-    y_drain = (diff_bottom + diff_top) / 2
-    x_drain = right + 0.6
-    drain_stripes = device.stripes[1::2]
-    first = (drain_stripes[0][0] + drain_stripes[0][2]) / 2 + dx
-    for stripe in drain_stripes:
-        cx = (stripe[0] + stripe[2]) / 2 + dx
-        shapes.via1(cx, y_drain, drain)
-    shapes.rect(MET2, first - 0.16, y_drain - 0.16, x_drain + STUB / 2, y_drain + 0.16, drain)
+    if not tied:
+        y_drain = (diff_bottom + diff_top) / 2
+        x_drain = right + 0.6
+        drain_stripes = device.stripes[1::2]
+        first = (drain_stripes[0][0] + drain_stripes[0][2]) / 2 + dx
+        for stripe in drain_stripes:
+            cx = (stripe[0] + stripe[2]) / 2 + dx
+            shapes.via1(cx, y_drain, drain)
+        shapes.rect(MET2, first - 0.16, y_drain - 0.16, x_drain + STUB / 2, y_drain + 0.16, drain)
+        pins.append((drain, x_drain, y_drain))
 
     # gates: met1 bar over the gate pads, raised to hold a via
     gx0 = min(g[0] for g in device.gates) + dx
@@ -331,7 +343,7 @@ def place_device(shapes, device, x, y, nets):
     y_gate = gy0 + 0.2
     shapes.via1(x_gate, y_gate, gate)
 
-    pins = [(source, x_source, y_source), (gate, x_gate, y_gate), (drain, x_drain, y_drain)]
+    pins.append((gate, x_gate, y_gate))
     return pins, right + 0.6 + STUB / 2, left, gy0 + 0.4
 
 
@@ -361,6 +373,7 @@ def build():
     y = 0.0
     channels = []
     nwells = []
+    well = []
     taps = []
     row_right = 0.0
     for kind_of_row, entries in ROWS:
@@ -399,7 +412,7 @@ def build():
                 taps.append((net, 0.8, row_x1, y_strip, kind_of_row))
                 draw_tap(shapes, 0.8, row_x1, y_strip, "p" if kind_of_row == "n" else "n", net)
             if kind_of_row == "p":
-                nwells.append((0.3, tap_y - 0.6, row_x1 + 0.5, upper_y + 0.6))
+                well.append((0.3, tap_y - 0.6, row_x1 + 0.5, upper_y + 0.6))
             top_edge = upper_y + 0.2
         else:
             # own wells: each cascode's body is its source, tapped under it
@@ -413,65 +426,95 @@ def build():
         row_right = max(row_right, row_x1)
 
         # channel
+        # The memory gates hold the sample, so their tracks sit between vss shields and span the
+        # whole row: every other stub then crosses gp and gn alike. The switch clocks go below the
+        # group and also span the row, so every gate stub crosses them and their stubs end before
+        # the gate stubs part (gn's track is two tracks higher).
         nets = []
         for net, _, _ in pins:
             if net not in nets:
                 nets.append(net)
+        order = []
+        if any(net in GATES for net in nets):
+            order = [(net, "wide") for net in nets if net in CLOCKS]
+            order += [("vss", "group"), ("gp", "group"), ("vss", "shield"), ("gn", "group"), ("vss", "shield")]
+            nets = [net for net in nets if net not in ("vss", "gp", "gn") + CLOCKS]
+        order += [(net, "") for net in nets if net not in CLOCKS] + [(net, "") for net in nets if net in CLOCKS]
         base = top_edge + 0.8
-        tracks = {net: snap(base + i * TRACK_PITCH) for i, net in enumerate(nets)}
+        tracks = [(net, role, snap(base + i * TRACK_PITCH)) for i, (net, role) in enumerate(order)]
+        track_of = {}
+        for net, role, ty in tracks:
+            track_of.setdefault(net, ty)
         for net, px, py in pins:
-            ty = tracks[net]
+            ty = track_of[net]
             shapes.rect(MET2, px - STUB / 2, py - 0.16, px + STUB / 2, ty + 0.2, net)
             shapes.via2(px, ty, net)
-        spans_x = {net: [px for n, px, _ in pins if n == net] for net in nets}
-        channels.append((tracks, spans_x))
-        y = base + len(nets) * TRACK_PITCH + 0.6
+        spans_x = {net: [px for n, px, _ in pins if n == net] for net in track_of}
+        channels.append((tracks, spans_x, row_x1))
+        y = base + len(tracks) * TRACK_PITCH + 0.6
 
     for name, (kind, count) in pending.items():
         if count:
             sys.exit(f"{name}: {count} units not placed")
+    # one n-well under every vdd row, channels included
+    nwells.append((min(w[0] for w in well), min(w[1] for w in well),
+                   max(w[2] for w in well), max(w[3] for w in well)))
     for x0, y0, x1, y1 in nwells:
         shapes.rect(NWELL, x0, y0, x1, y1)
     rows_top = y
 
-    # spines: nets in more than one channel, on taps or on a MIM
+    # spines: the gate group first, then nets in more than one channel or on a MIM, supplies last
     uses = {}
-    for tracks, _ in channels:
-        for net in tracks:
+    for tracks, _, _ in channels:
+        for net in {net for net, _, _ in tracks}:
             uses[net] = uses.get(net, 0) + 1
     mim_nets = {devices[name]["nets"][0] for name in MIMS}
-    spine_nets = [net for net, count in uses.items() if count > 1 or net in mim_nets]
-    for net in ("vdd", "vss"):
-        if net in spine_nets:
-            spine_nets.remove(net)
-    spine_nets = sorted(spine_nets) + ["vdd", "vss"]
-    spine_x = {}
+    others = sorted(net for net, count in uses.items()
+                    if (count > 1 or net in mim_nets) and net not in GATES + ("vdd", "vss"))
+    keys = ["shield_a", "gp", "shield_b", "gn", "shield_c"] + others + ["vdd", "vss"]
+    spine = {}
     x = row_right + 2.0
-    for net in spine_nets:
+    for key in keys:
+        net = "vss" if key.startswith("shield") else key
         width = 1.4 if net in mim_nets else 0.4
-        spine_x[net] = (snap(x + width / 2), width)
+        spine[key] = (net, snap(x + width / 2), width)
         x += width + SPINE_GAP
     spine_right = x
-    spine_y = {net: [] for net in spine_nets}
+    spine_y = {key: [] for key in keys}
+    shields = ["shield_a", "shield_b", "shield_c"]
 
     # tracks
     labelled = {}
-    for tracks, spans_x in channels:
-        for net, ty in tracks.items():
-            x0 = min(spans_x[net]) - 0.3
-            x1 = max(spans_x[net]) + 0.3
-            if net in spine_x:
-                sx, _ = spine_x[net]
-                x1 = sx + 0.25
+    for tracks, spans_x, row_end in channels:
+        for net, role, ty in tracks:
+            if role == "wide":
+                x0, ends = ROW_LEFT, []
+                spans_x[net] = spans_x[net] + [row_end]
+            elif role:
+                x0 = ROW_LEFT
+                if net == "vss":
+                    ends = shields + (["vss"] if role == "group" else [])
+                else:
+                    ends = [net]
+            else:
+                x0 = min(spans_x[net]) - 0.3
+                ends = [net] if net in spine else []
+            x1 = max(spans_x.get(net, [x0])) + 0.3
+            for key in ends:
+                _, sx, _ = spine[key]
+                x1 = max(x1, sx + 0.25)
                 shapes.via3(sx, ty, net)
-                spine_y[net].append(ty)
+                spine_y[key].append(ty)
             shapes.rect(MET3, x0, ty - TRACK / 2, x1, ty + TRACK / 2, net)
             if net not in labelled or x1 - x0 > labelled[net][2] - labelled[net][0]:
                 labelled[net] = (x0, ty, x1)
+    group_span = [min(spine_y["gp"] + spine_y["gn"]), max(spine_y["gp"] + spine_y["gn"])]
+    for key in ["gp", "gn"] + shields:
+        spine_y[key] += group_span
 
     # taps to the supply spines
     for net, x0, x1, ty, _ in taps:
-        sx, _ = spine_x[net]
+        _, sx, _ = spine[net]
         shapes.rect(MET1, x1 - 0.5, ty - 0.145, sx + 0.2, ty + 0.145, net)
         shapes.via1(sx, ty, net)
         shapes.via2(sx, ty, net)
@@ -493,7 +536,7 @@ def build():
         # top plate tab and met5
         tab_x = snap(plate[0] + dx - 1.8)
         shapes.rect(MET4, tab_x - 0.7, yc - 0.7, top_plate[0] + dx + 0.5, yc + 0.7, net)
-        sx, _ = spine_x[net]
+        _, sx, _ = spine[net]
         shapes.rect(VIA4, tab_x - 0.4, yc - 0.4, tab_x + 0.4, yc + 0.4)
         shapes.rect(VIA4, sx - 0.4, yc - 0.4, sx + 0.4, yc + 0.4)
         shapes.rect(MET5, sx - 0.8, yc - 0.8, tab_x + 0.8, yc + 0.8, net)
@@ -502,14 +545,14 @@ def build():
         yb = snap(plate[1] + dy + 0.6)
         while any(abs(yb - other) < 1.2 for other in spine_y[bottom]):
             yb = snap(yb + 0.6)
-        vx, _ = spine_x[bottom]
+        _, vx, _ = spine[bottom]
         shapes.rect(MET3, vx - 0.25, yb - 0.3, plate[0] + dx + 0.5, yb + 0.3, bottom)
         shapes.via3(vx, yb, bottom)
         spine_y[bottom].append(yb)
         y = plate[3] + dy + 3.0
 
-    for net, ys in spine_y.items():
-        sx, width = spine_x[net]
+    for key, ys in spine_y.items():
+        net, sx, width = spine[key]
         shapes.rect(MET4, sx - width / 2, min(ys) - 0.7, sx + width / 2, max(ys) + 0.7, net)
 
     # labels on met3 tracks
