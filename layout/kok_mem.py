@@ -54,6 +54,15 @@ GATES = ("gp", "gn")
 CLOCKS = ("s", "sb", "drv", "drvb")
 
 
+def partner(net):
+    """The other side's net: yp and yn, cap and can."""
+    if net.endswith("p"):
+        return net[:-1] + "n"
+    if net.endswith("n"):
+        return net[:-1] + "p"
+    return None
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
@@ -439,7 +448,16 @@ def build():
             order = [(net, "wide") for net in nets if net in CLOCKS]
             order += [("vss", "group"), ("gp", "group"), ("vss", "shield"), ("gn", "group"), ("vss", "shield")]
             nets = [net for net in nets if net not in ("vss", "gp", "gn") + CLOCKS]
-        order += [(net, "") for net in nets if net not in CLOCKS] + [(net, "") for net in nets if net in CLOCKS]
+
+        # Nets of the two sides that share a channel are mirrored about a vss shield, so every common
+        # net couples to a side's net exactly as to its partner, and a differential step kicks no bias.
+        pairs = [(net, partner(net)) for net in nets if net.endswith("p") and partner(net) in nets]
+        paired = {net for pair in pairs for net in pair}
+        order += [(net, "") for net in nets if net not in paired and net not in CLOCKS]
+        if pairs:
+            order += [("vss", "shield")] + [(plus, "pair") for plus, _ in pairs] + [("vss", "shield")]
+            order += [(minus, "pair") for _, minus in reversed(pairs)] + [("vss", "shield")]
+        order += [(net, "") for net in nets if net in CLOCKS]
         base = top_edge + 0.8
         tracks = [(net, role, snap(base + i * TRACK_PITCH)) for i, (net, role) in enumerate(order)]
         track_of = {}
@@ -463,15 +481,25 @@ def build():
         shapes.rect(NWELL, x0, y0, x1, y1)
     rows_top = y
 
-    # spines: the gate group first, then nets in more than one channel or on a MIM, supplies last
+    # spines: the gate group first, then nets in more than one channel or on a MIM, each pair of
+    # partners side by side, supplies last; a vss shield between any two
     uses = {}
     for tracks, _, _ in channels:
         for net in {net for net, _, _ in tracks}:
             uses[net] = uses.get(net, 0) + 1
     mim_nets = {devices[name]["nets"][0] for name in MIMS}
-    others = sorted(net for net, count in uses.items()
-                    if (count > 1 or net in mim_nets) and net not in GATES + ("vdd", "vss"))
-    keys = ["shield_a", "gp", "shield_b", "gn", "shield_c"] + others + ["vdd", "vss"]
+    wanted = {net for net, count in uses.items()
+              if (count > 1 or net in mim_nets) and net not in GATES + ("vdd", "vss")}
+    body = []
+    for net in sorted(wanted):
+        if net.endswith("p") and partner(net) in wanted:
+            body += [net, partner(net)]
+        elif not (net.endswith("n") and partner(net) in wanted):
+            body.append(net)
+    keys = ["shield_a", "gp", "shield_b", "gn", "shield_c"]
+    for index, net in enumerate(body + ["vdd"]):
+        keys += [net, f"shield_{index}"]
+    keys.append("vss")
     spine = {}
     x = row_right + 2.0
     for key in keys:
@@ -481,25 +509,23 @@ def build():
         x += width + SPINE_GAP
     spine_right = x
     spine_y = {key: [] for key in keys}
-    shields = ["shield_a", "shield_b", "shield_c"]
+    grounds = [key for key in keys if spine[key][0] == "vss"]
 
     # tracks
     labelled = {}
     for tracks, spans_x, row_end in channels:
         for net, role, ty in tracks:
+            x0 = ROW_LEFT if role else min(spans_x[net]) - 0.3
             if role == "wide":
-                x0, ends = ROW_LEFT, []
+                ends = []
                 spans_x[net] = spans_x[net] + [row_end]
-            elif role:
-                x0 = ROW_LEFT
-                if net == "vss":
-                    ends = shields + (["vss"] if role == "group" else [])
-                else:
-                    ends = [net]
+            elif net == "vss" and role:
+                ends = grounds
             else:
-                x0 = min(spans_x[net]) - 0.3
                 ends = [net] if net in spine else []
-            x1 = max(spans_x.get(net, [x0])) + 0.3
+                if role == "pair":
+                    spans_x[net] = spans_x[net] + [row_end]
+            x1 = max(spans_x.get(net) or [row_end]) + 0.3
             for key in ends:
                 _, sx, _ = spine[key]
                 x1 = max(x1, sx + 0.25)
@@ -508,9 +534,10 @@ def build():
             shapes.rect(MET3, x0, ty - TRACK / 2, x1, ty + TRACK / 2, net)
             if net not in labelled or x1 - x0 > labelled[net][2] - labelled[net][0]:
                 labelled[net] = (x0, ty, x1)
-    group_span = [min(spine_y["gp"] + spine_y["gn"]), max(spine_y["gp"] + spine_y["gn"])]
-    for key in ["gp", "gn"] + shields:
-        spine_y[key] += group_span
+    for plus in ["gp"] + [net for net in body if net.endswith("p") and partner(net) in body]:
+        span = spine_y[plus] + spine_y[partner(plus)]
+        for key in (plus, partner(plus)):
+            spine_y[key] = [min(span), max(span)]
 
     # taps to the supply spines
     for net, x0, x1, ty, _ in taps:
@@ -551,9 +578,20 @@ def build():
         spine_y[bottom].append(yb)
         y = plate[3] + dy + 3.0
 
+    # shields run the full height and are joined by met4 bars above and below every spine
+    low = min(min(ys) for ys in spine_y.values() if ys) - 2.0
+    high = max(max(ys) for ys in spine_y.values() if ys) + 2.0
+    for key in grounds:
+        spine_y[key] += [low, high]
     for key, ys in spine_y.items():
         net, sx, width = spine[key]
-        shapes.rect(MET4, sx - width / 2, min(ys) - 0.7, sx + width / 2, max(ys) + 0.7, net)
+        y0, y1 = min(ys) - 0.7, max(ys) + 0.7
+        if key in grounds:
+            y0, y1 = low - 0.3, high + 0.3
+        shapes.rect(MET4, sx - width / 2, y0, sx + width / 2, y1, net)
+    first, last = spine[grounds[0]][1], spine["vss"][1]
+    for y_bar in (low, high):
+        shapes.rect(MET4, first - 0.2, y_bar - 0.3, last + 0.2, y_bar + 0.3, "vss")
 
     # labels on met3 tracks
     for net in PORTS + PROBES:
