@@ -82,6 +82,55 @@ at ss, from the clock generator's timing deck). The comparator's clear ends and 
 steers into the sampling cell until the next edge. The sequencer changes its requests and reads the
 latched digit on the falling edge.
 
+Memory cell layout
+------------------
+
+.. figure:: kok_mem_layout.png
+   :alt: Layout of kok_mem, drawn by layout/kok_mem.py
+   :width: 60 %
+
+   kok_mem as drawn by ``layout/kok_mem.py`` (``make layout``), which also writes this picture.
+
+kok_mem is drawn by a short gdstk script from its own netlist. Every transistor comes from the PDK's
+Magic generator at the netlist's length and finger width, so a size change in
+``netlist/kok_mem.spice`` moves into the layout at the next ``make layout``. The devices stand in rows,
+NMOS at the bottom and PMOS at the top. Each device has its source strap below and its drain strap
+across the middle on met2, and three met2 stubs rise from source, gate and drain to a channel of met3
+tracks above the row, one track a net, with a via only on the stub's own track. Nets used in more than
+one channel reach met4 spines on the right, and the ten MIM capacitors stand in a column beside them,
+each top plate joined to its spine on met5.
+
+The memory devices of both sides (M1, M3, M10 and M11) form one common-centroid array of two-finger
+units in four rows, with the middle two rows mirrored and a grounded dummy at each row end. The PMOS
+cross mirror is drawn the same way with dummies at vdd, and the J sources share 2 x 12 um units in two
+rows of the one vdd n-well. The four cascodes whose body is their source each sit in their own n-well.
+
+The memory gates are the sensitive nets. gp and gn run between vss shields across every row they
+use, the switch clocks run below them across the row, and in each channel the nets of one side are
+mirrored against their partners about a vss shield, so common nets couple to both sides alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 249.8 x 388.9 um (97,127 um2)
+   * - devices
+     - 93 in the netlist (83 MOS, 10 MIM), drawn as 196 transistor cells (24 of them dummies) and
+       extracted as 405 fingers
+   * - DRC (KLayout deck and Magic full rules)
+     - no errors
+   * - LVS (netgen)
+     - match
+   * - wiring capacitance (C-only extraction, sum over nets)
+     - 10,509 fF
+   * - held output error, extracted, mem bench (limit 60 nA)
+     - 127.8 nA at tt, 61.4 nA at ss, 242.0 nA at ff, all on the first measured frame; every later
+       frame within 26 nA (not met, listed in ``signoff/pending``)
+   * - ports
+     - vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb, labelled on met3
+
 Changes from the original
 -------------------------
 

@@ -119,6 +119,48 @@ Copy cascode out of saturation at low supply.
   -9.0 %, because the leg top at full scale is still above what two PMOS devices leave at 1.62 V. The
   thresholds at this crossing were not simulated (cmp runs at tt, ss and ff only).
 
+Memory cell layout
+------------------
+
+Figures in this section come from the extracted cell (``signoff extract``, C only) in the mem bench.
+
+Held output 686 nA off on the first extraction.
+  The gate tracks of the two memory sides had different neighbours in their channel: gp ran beside
+  vfw and the switch clock s, gn beside sb. The sampled gate sees about 2.1 pF, and with gm near
+  0.58 mS at 32 uA every 1 fF of clock coupling that differs between gp and gn gives about 0.5 uA of
+  offset. gp and gn now run between vss shields at the bottom of every channel they use, across the
+  whole row, with s and sb below them, also across the row, so every stub crosses both gates alike.
+  The clock couplings now agree within 0.002 fF.
+
+Gain error of +0.54 % from the switch dummy.
+  With the offset gone the held error was linear in x. The dummy's drain stub put gp on both sides
+  of its sb gate stub, so sb coupled 0.42 fF more to each gate than s did. That common-mode kick of
+  about 0.33 mV meets legs at 16 and 48 uA, whose gm differ about in proportion to their current
+  (gm/ID 18), and leaves 0.6 % of gain. The dummies now take their drain stripe down to the source
+  strap and have no drain stub, which leaves 0.07 fF more on sb than on s, and the frames after the
+  first are within 25 nA at tt.
+
+Bias nets kicked by a differential step.
+  Channel tracks were in the order the pins came, so vfvf ran beside yp (14.9 fF) but not beside yn
+  (5.4 fF), and the cross-mirror nets differed by up to 60 fF between the sides. In every channel the
+  nets of one side now sit mirrored against their partners about a vss shield, and the vertical
+  spines carry a vss shield between any two, so common nets couple to both sides alike. The largest
+  remaining differences are on the J source drains (up to 13 fF, nearly static nodes).
+
+First frame after start-up.
+  The bench starts from its operating point, where the cross-mirror amplifiers are not at their
+  working values (gdp at 0 V, gop at 1.39 V against 0.82 and 0.84 V). The extracted devices without
+  their wiring recover in about 0.75 us. The wiring puts 180 to 260 fF on the compensation nodes (kp,
+  gdp, gop and their partners), and with it the cell has not recovered when the first measured frame
+  (x = -16 uA) is held. At tt gon is still 26 mV off at 1.18 us. That frame reads 127.8, 61.4 and
+  242.0 nA off at tt, ss and ff, while every later frame is within 26 nA. This is open
+  (signoff/pending). Narrower spines set further apart took 5 to 7 % off those nodes and widened the
+  cell from 250 to 342 um, so they were not kept.
+
+Taps.
+  With taps only below each row, the 16 um PMOS and NMOS devices were more than 15 um from a tap
+  (LU.2, LU.3 in Magic's rules). Every row now has a tap strip above and below it.
+
 Comparator pair
 ---------------
 
