@@ -75,16 +75,16 @@ let power_mw = -supply_current * v(vdd)[0] * 1e3
 echo "power_mw = $&power_mw"
 
 * sampling-switch falls and the steering changes after them, read by the post script
-* Both switches are closed during reset and blanked at every clock edge, so the edges are counted from the first frame.
+* A resting cell is blanked at every edge as well, so each fall is searched from just before its own edge.
 let half = v(vdd)[0] / 2
-meas tran sa_fall_0 when v(xdut.s_a)=$&half fall=1 from=1.6u
+meas tran sa_fall_0 when v(xdut.s_a)=$&half fall=1 from=1.75u
 meas tran ina_fall_0 when v(xdut.ina)=$&half fall=1 from=1.6u
 meas tran drva_rise_1 when v(xdut.drv_a)=$&half rise=1 from=1.6u
-meas tran sb_fall_1 when v(xdut.s_b)=$&half fall=1 from=1.6u
+meas tran sb_fall_1 when v(xdut.s_b)=$&half fall=1 from=1.95u
 meas tran drva_fall_1 when v(xdut.drv_a)=$&half fall=1 from=1.6u
 meas tran tob_fall_1 when v(xdut.tob)=$&half fall=1 from=1.6u
 meas tran drvb_rise_1 when v(xdut.drv_b)=$&half rise=1 from=1.6u
-meas tran sa_fall_2 when v(xdut.s_a)=$&half fall=2 from=1.6u
+meas tran sa_fall_2 when v(xdut.s_a)=$&half fall=1 from=2.15u
 meas tran toa_fall_2 when v(xdut.toa)=$&half fall=1 from=1.6u
 meas tran drvb_fall_2 when v(xdut.drv_b)=$&half fall=1 from=1.6u
 
