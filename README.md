@@ -74,7 +74,13 @@ current 272 uA at tt (`mem.cell_current_ua`), and the worst time from a sampling
 next steering change 1.25 ns at ff, 1.72 ns at tt and 3.24 ns at ss (`conv.steer_margin_ns`).
 The over_range figures come from `signoff sim` runs of the overrange bench after the clock generator
 began resting the memory cells in their idle cycles; the clean-clone run before that change read 8, 8
-and 12 LSB. The other rows were not rerun in full after it (Design notes, over-range recovery).
+and 12 LSB. After the MDAC's source clamp, overrange read 1 LSB again at tt (ss and ff not rerun).
+With the rest cycles conv at tt gave the same sixteen codes and 1.430 mW (before the clamp and before
+the fix of its switch-edge measures, so its printed steering margin of 202 ns is wrong and was not
+rerun). The mdac bench now prints the source current 50 ns after a 15 ns pull of its output
+(`mdac.src_recovery_na`, 4.4 to 9.0 nA at tt, ss, ff and at 1.62 V). stab after the clamp gave 62.7,
+66.8 and 60.0 degrees (CMFB) and 49.9, 52.4 and 47.9 degrees (regulation) at tt, ss and ff. The other
+rows were not rerun after these changes.
 `make crossings` ran mem, cmp and mdac at six crossings (`doc/crossings.rst`): the held output is at
 most 50.5 nA there (ss, 1.62 V, 125 C), above the 45 nA that leaves 25 % for extraction. The review
 cases and the test or run that covers each are in the Design review document in `doc/`.
