@@ -33,23 +33,27 @@ The Kokiva datasheet (in `doc/`) describes its operation, transfer, timing and p
 
 ## Results
 
-Every figure below comes from one `make test` on a clean clone of this revision (`signoff run
-signoff/kokiva.toml`, 2026-12-22), on the schematic netlists with estimated wire loads. Nothing is from
-an extracted layout or from the model yet, because neither exists, so the extracted column is empty.
+Unless a line says otherwise, every figure below comes from one `make test` on a clean clone (`signoff run
+signoff/kokiva.toml`, 2026-12-22, revision 97da8bb), on the schematic netlists with estimated wire loads.
+The memory cell is now drawn (`layout/kok_mem.py`) and passes DRC and LVS in `signoff/kok_mem.toml`. Its
+extracted held output was measured once there (`signoff run -j 2 signoff/kok_mem.toml`, revision 7f50fe1):
+127.8, 61.4 and 242.0 nA at tt, ss and ff, every miss on the first measured frame, every later frame
+within 26 nA. The converter's benches still simulate the schematic, because the extracted cell has no
+layout key in `signoff/kokiva.toml` yet.
 Rows that are not met stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss | ff | Source | Extracted | Status |
 |---|---|---|---|---|---|---|---|
-| codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | schematic | not drawn | met |
-| codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | schematic | not drawn | met |
-| held_output | at most 60 nA | 31.5 nA | 34.6 nA | 20.0 nA | schematic | not drawn | met on the schematic |
-| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.14..4.96 | 3.13..5.13 | 2.90..4.50 | schematic, 30 samples | not drawn | met |
-| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -4.68..-3.38 | -4.90..-3.30 | -4.24..-3.10 | schematic, 30 samples | not drawn | met |
-| top_shift at -40 C / 125 C | at most 125 nA | 36.5 / 36.2 nA | 43.5 / 45.3 nA | 38.2 / 28.5 nA | schematic | not drawn | met |
-| power (1.8 V, 27 C) | at most 2.5 mW | 1.43 mW | | | schematic | not drawn | met |
-| cmfb_phase_margin | at least 45 deg | 62.7 | 66.8 | 60.0 | schematic | not drawn | met |
-| regulation_phase_margin | at least 45 deg | 50.0 | 52.5 | 48.0 | schematic | not drawn | met |
-| startup (10 us ramp) | at most 5 us | 0 us | 0 us | 0 us | schematic | not drawn | met |
+| codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | schematic | not simulated | met |
+| codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | schematic | not simulated | met |
+| held_output | at most 60 nA | 31.5 nA | 34.6 nA | 20.0 nA | schematic | 127.8 / 61.4 / 242.0 nA | missed after extraction |
+| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.14..4.96 | 3.13..5.13 | 2.90..4.50 | schematic, 30 samples | not simulated | met |
+| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -4.68..-3.38 | -4.90..-3.30 | -4.24..-3.10 | schematic, 30 samples | not simulated | met |
+| top_shift at -40 C / 125 C | at most 125 nA | 36.5 / 36.2 nA | 43.5 / 45.3 nA | 38.2 / 28.5 nA | schematic | not simulated | met |
+| power (1.8 V, 27 C) | at most 2.5 mW | 1.43 mW | | | schematic | not simulated | met |
+| cmfb_phase_margin | at least 45 deg | 62.7 | 66.8 | 60.0 | schematic | not simulated | met |
+| regulation_phase_margin | at least 45 deg | 50.0 | 52.5 | 48.0 | schematic | not simulated | met |
+| startup (10 us ramp) | at most 5 us | 0 us | 0 us | 0 us | schematic | not simulated | met |
 | dnl, missing_codes, sndr, model_agreement | | | | | model | | model not built |
 | logic_bench, logic_reset | | | | | | | logic bench not built |
 | setup_slack, hold_slack, route_violations | | | | | | | flow not run |
