@@ -185,6 +185,9 @@ worked through a cycle-by-cycle model of the conversion, which added M1 to M4.
      - The product netlist has no probes. ``stab`` moves the gates on each loop net to a probe node in its
        own copy of the simulated netlist, so it runs on an extracted cell too.
      - ``stab``; the planted fault ``mem_cascode_cap_on_drain`` (4.9 degrees at tt on the new testbench).
+       The wire capacitors are gone and the drawn cell passes LVS in ``signoff/kok_mem.toml``. ``stab`` ran
+       once at tt on the extracted cell, with a layout key added to a scratch copy of the configuration:
+       63.05 and 50.03 degrees, against 62.7 and 50.0 on the schematic.
    * - V6
      - moderate
      - ``topshift`` placed its inputs at an assumed transition and read codes 3.5 ns before ``valid``, so
