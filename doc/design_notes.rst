@@ -165,6 +165,14 @@ First frame after start-up.
   (signoff/pending). Narrower spines set further apart took 5 to 7 % off those nodes and widened the
   cell from 250 to 342 um, so they were not kept.
 
+Extracted cell four times slower.
+  Magic writes every finger as its own transistor, so the extracted cell has 405 transistors and
+  about 1,200 coupling capacitors against 83 transistors in the schematic. One stab run at tt on the
+  extraction took 22 min on an idle machine against about 4 min on the schematic, with the same
+  margins (63.05 and 50.03 degrees). conv at 49 min a corner on the schematic could not carry that
+  inside CI's time, so the converter's configuration has no layout key for kok_mem yet. This is open
+  (signoff/pending).
+
 Taps.
   With taps only below each row, the 16 um PMOS and NMOS devices were more than 15 um from a tap
   (LU.2, LU.3 in Magic's rules). Every row now has a tap strip above and below it.
