@@ -34,7 +34,8 @@ The Kokiva datasheet (in `doc/`) describes its operation, transfer, timing and p
 ## Results
 
 Unless a line says otherwise, every figure below comes from one `make test` on a clean clone (`signoff run
-signoff/kokiva.toml`, 2026-12-22, revision 97da8bb), on the schematic netlists with estimated wire loads.
+signoff/kokiva.toml`, 2026-12-22, revision d3384fa, 70 minutes of wall time), on the schematic netlists,
+which no longer carry kok_mem's estimated wire loads.
 The memory cell is now drawn (`layout/kok_mem.py`) and passes DRC and LVS in `signoff/kok_mem.toml`. Its
 extracted held output was measured once there (`signoff run -j 2 signoff/kok_mem.toml`, revision 7f50fe1):
 127.8, 61.4 and 242.0 nA at tt, ss and ff, every miss on the first measured frame, every later frame
@@ -46,13 +47,13 @@ Rows that are not met stand in `signoff/pending` with their reason.
 |---|---|---|---|---|---|---|---|
 | codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | schematic | not simulated | met |
 | codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | schematic | not simulated | met |
-| held_output | at most 60 nA | 31.5 nA | 34.6 nA | 20.0 nA | schematic | 127.8 / 61.4 / 242.0 nA | missed after extraction |
+| held_output | at most 60 nA | 31.6 nA | 34.6 nA | 19.9 nA | schematic | 127.8 / 61.4 / 242.0 nA | missed after extraction |
 | threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.14..4.96 | 3.13..5.13 | 2.90..4.50 | schematic, 30 samples | not simulated | met |
 | threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -4.68..-3.38 | -4.90..-3.30 | -4.24..-3.10 | schematic, 30 samples | not simulated | met |
-| top_shift at -40 C / 125 C | at most 125 nA | 36.5 / 36.2 nA | 43.5 / 45.3 nA | 38.2 / 28.5 nA | schematic | not simulated | met |
+| top_shift at -40 C / 125 C | at most 125 nA | 36.7 / 33.9 nA | 42.6 / 44.2 nA | 38.4 / 23.6 nA | schematic | not simulated | met |
 | power (1.8 V, 27 C) | at most 2.5 mW | 1.43 mW | | | schematic | not simulated | met |
 | cmfb_phase_margin | at least 45 deg | 62.7 | 66.8 | 60.0 | schematic | not simulated | met |
-| regulation_phase_margin | at least 45 deg | 50.0 | 52.5 | 48.0 | schematic | not simulated | met |
+| regulation_phase_margin | at least 45 deg | 49.9 | 52.4 | 47.9 | schematic | not simulated | met |
 | startup (10 us ramp) | at most 5 us | 0 us | 0 us | 0 us | schematic | not simulated | met |
 | dnl, missing_codes, sndr, model_agreement | | | | | model | | model not built |
 | logic_bench, logic_reset | | | | | | | logic bench not built |
@@ -62,7 +63,7 @@ The project's own rows, also judged by `signoff run`:
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| startup_converts | at most 2 LSB | 0 | 0 | 0 | met |
+| startup_converts | at most 2 LSB | 1 | 0 | 0 | met |
 | mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA | -1.34..1.17 uA | -1.62..1.41 uA | -1.34..1.19 uA | missed |
 | mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -1.22..1.03 % | -1.47..1.18 % | -1.81..1.73 % | missed |
 | mdac_full_scale | -0.6 to 0.6 % | -0.05 % | -0.05 % | -0.07 % | met |
@@ -75,16 +76,12 @@ accounts for about 0.7 %. At ss and ff only frame 4 (56) and, at ss, frame 13 (2
 first frame after reset is judged like every other. Other figures printed in the same run: held-output
 copy gain error, switch overdrive at the 52 uA case 190 mV at ss (`mem.sw_ov_mv`), memory cell
 current 272 uA at tt (`mem.cell_current_ua`), and the worst time from a sampling switch's fall to the
-next steering change 1.25 ns at ff, 1.72 ns at tt and 3.24 ns at ss (`conv.steer_margin_ns`).
-The over_range figures come from `signoff sim` runs of the overrange bench after the clock generator
-began resting the memory cells in their idle cycles; the clean-clone run before that change read 8, 8
-and 12 LSB. After the MDAC's source clamp, overrange read 1 LSB again at tt (ss and ff not rerun).
-With the rest cycles conv at tt gave the same sixteen codes and 1.430 mW (before the clamp and before
-the fix of its switch-edge measures, so its printed steering margin of 202 ns is wrong and was not
-rerun). The mdac bench now prints the source current 50 ns after a 15 ns pull of its output
-(`mdac.src_recovery_na`, 4.4 to 9.0 nA at tt, ss, ff and at 1.62 V). stab after the clamp gave 62.7,
-66.8 and 60.0 degrees (CMFB) and 49.9, 52.4 and 47.9 degrees (regulation) at tt, ss and ff. The other
-rows were not rerun after these changes.
+next steering change (`conv.steer_margin_ns`, below).
+The clean-clone run above is the first after the clock generator began resting the memory cells in
+their idle cycles and after the MDAC's source clamp: over_range reads 1 LSB at every corner, where the
+run before these changes read 8, 8 and 12 LSB, and conv's steering margin is 1.24, 1.71 and 3.24 ns at
+ff, tt and ss. The mdac bench now prints the source current 50 ns after a 15 ns pull of its output
+(`mdac.src_recovery_na`, 4.4 to 9.0 nA at tt, ss, ff and at 1.62 V, from `signoff sim` runs).
 `make crossings` ran mem, cmp and mdac at six crossings (`doc/crossings.rst`): the held output is at
 most 50.5 nA there (ss, 1.62 V, 125 C), above the 45 nA that leaves 25 % for extraction. The review
 cases and the test or run that covers each are in the Design review document in `doc/`.
