@@ -133,6 +133,9 @@ repository is signed off yet.
 Each run is one ngspice thread, so its time is its CPU time on a machine whose eight cores are all
 busy. The clean-clone times come from the run folders of one `make test`, which took 96 minutes
 of wall time (the sign-off's spec check 86 minutes, the planted fault 7) and about 660 CPU-minutes in all, against the plan's 190 CPU-minutes and 30-minute aim.
+The later clean-clone run of d3384fa, with the faster cmp, stab, startup and topshift decks, took
+70 minutes of wall time and 444 CPU-minutes, of which `signoff/kok_mem.toml` (DRC, LVS, extraction,
+the held output on the extracted cell and the layout fault) took about 6 minutes.
 The times "now" are single `signoff sim` runs at tt (topshift at -40 C, cmp per sample over ten
 samples) on a machine with five to eight busy cores, taken from the comparisons below. No whole
 `make test` has been run since, so its wall time with these changes is not measured.
