@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout gmid check test signoff convert crossings clean
+.PHONY: all rtl layout pex gmid check test signoff convert crossings clean
 
-all: rtl layout
+all: rtl layout pex
 
 rtl:
 	$(MAKE) -C rtl
@@ -17,6 +17,17 @@ layout: build/lay/kok_mem.gds
 
 build/lay/kok_mem.gds: layout/kok_mem.py netlist/kok_mem.spice
 	$(PYTHON) layout/kok_mem.py
+
+# kok_mem extracted by Magic (signoff extract), then its fingers merged so that benches run it at
+# the schematic's speed; every capacitor of the extraction is kept. The extraction reads kok_mem's
+# configuration without its extracted key, which names this target's own output.
+pex: build/pex/kok_mem.spice
+
+build/pex/kok_mem.spice: build/lay/kok_mem.gds tools/merge_fingers.py signoff/kok_mem.toml
+	mkdir -p build/pex
+	sed '/^extracted = /d' signoff/kok_mem.toml > build/pex/magic.toml
+	$(SIGNOFF) extract build/pex/magic.toml kok_mem
+	$(PYTHON) tools/merge_fingers.py build/extracted/kok_mem.spice $@
 
 gmid:
 	$(PYTHON) tools/gmid.py --out doc/gmid

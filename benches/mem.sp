@@ -47,13 +47,17 @@ rcmplo cmp_lo_src cmp_lo 300
 
 * phases
 * A samples in even cycles and holds into B in odd cycles. B samples in odd cycles and always
-* steers into its own dump, so every frame of 400 ns is one independent case.
-vsa s_a_src vss pulse(0 {vdd} 5n 1n 1n 194n 400n)
-vsba sb_a_src vss pulse({vdd} 0 5n 1n 1n 194n 400n)
+* steers into its own dump, so every frame of 400 ns is one independent case. Both cells track
+* from the operating point, as they do in the converter's reset, so that no memory gate starts
+* floating.
+vsa s_a_src vss pulse({vdd} 0 200n 1n 1n 204n 400n)
+vsba sb_a_src vss pulse(0 {vdd} 200n 1n 1n 204n 400n)
 vdrva drv_a_src vss pulse(0 {vdd} 202n 1n 1n 199n 400n)
 vdrvba drvb_a_src vss pulse({vdd} 0 202n 1n 1n 199n 400n)
-vsb s_b_src vss pulse(0 {vdd} 205n 1n 1n 194n 400n)
-vsbb sb_b_src vss pulse({vdd} 0 205n 1n 1n 194n 400n)
+vsb s_b_src s_b_run pulse(0 {vdd} 205n 1n 1n 194n 400n)
+vsbb sb_b_src sb_b_run pulse({vdd} 0 205n 1n 1n 194n 400n)
+vrstb s_b_run vss pulse({vdd} 0 190n 1n 1n 1 2)
+vrstbb sb_b_run vss pulse({-vdd} 0 190n 1n 1n 1 2)
 vdrvb drv_b_src vss 0
 vdrvbb drvb_b_src vss {vdd}
 rsa s_a_src s_a 300
