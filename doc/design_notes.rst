@@ -156,22 +156,29 @@ Bias nets kicked by a differential step.
   remaining differences are on the J source drains (up to 13 fF, nearly static nodes).
 
 First frame after start-up.
-  The bench starts from its operating point, where the cross-mirror amplifiers are not at their
-  working values (gdp at 0 V, gop at 1.39 V against 0.82 and 0.84 V). The extracted devices without
-  their wiring recover in about 0.75 us. The wiring puts 180 to 260 fF on the compensation nodes (kp,
-  gdp, gop and their partners), and with it the cell has not recovered when the first measured frame
-  (x = -16 uA) is held. At tt gon is still 26 mV off at 1.18 us. That frame reads 127.8, 61.4 and
-  242.0 nA off at tt, ss and ff, while every later frame is within 26 nA. This is open
-  (signoff/pending). Narrower spines set further apart took 5 to 7 % off those nodes and widened the
-  cell from 250 to 342 um, so they were not kept.
+  The mem bench started from an operating point with both cells in hold, so their memory gates were
+  floating and the cross-mirror amplifiers were not at their working values (gdp at 0 V, gop at
+  1.39 V against 0.82 and 0.84 V). The extracted devices without their wiring recover in about 0.75 us.
+  The wiring puts 180 to 260 fF on the compensation nodes (kp, gdp, gop and their partners), and with
+  it the cell had not recovered when the first measured frame (x = -16 uA) was held. That frame read
+  127.8, 61.4 and 242.0 nA off at tt, ss and ff, while every later frame was within 26 nA. In the
+  converter both cells track during reset, so the bench now does the same. A's sampling switch is on
+  from the operating point and B's for the first 190 ns. With that start the extracted cell reads
+  25.2, 26.0 and 31.8 nA at tt, ss and ff (`signoff sim signoff/kok_mem.toml mem`, one run a corner).
+  Narrower spines set further apart had taken 5 to 7 % off the compensation nodes but widened the cell
+  from 250 to 342 um, so they were not kept.
 
 Extracted cell four times slower.
-  Magic writes every finger as its own transistor, so the extracted cell has 405 transistors and
-  about 1,200 coupling capacitors against 83 transistors in the schematic. One stab run at tt on the
-  extraction took 22 min on an idle machine against about 4 min on the schematic, with the same
-  margins (63.05 and 50.03 degrees). conv at 49 min a corner on the schematic could not carry that
-  inside CI's time, so the converter's configuration has no layout key for kok_mem yet. This is open
-  (signoff/pending).
+  Magic writes every finger as its own transistor, so the extracted cell had 405 transistors and
+  about 1,200 coupling capacitors against 93 transistors in the schematic. One stab run at tt on that
+  netlist took 22 min on an idle machine against about 4 min on the schematic, with the same margins
+  (63.05 and 50.03 degrees). ``make pex`` now merges the fingers that share model, length, gate, bulk
+  and both diffusion nets into one multi-finger transistor with the summed width, areas and
+  perimeters (``tools/merge_fingers.py``), which gives 85 transistors and keeps every capacitor. The
+  sign-off takes this netlist through its ``extracted`` key, after matching it to the schematic. On it
+  held_output read 127.0 nA at tt with the old bench start, against 127.8 nA on Magic's own netlist,
+  and stab at tt took 1.7 min with margins of 63.05 and 49.88 degrees. Every bench of the converter
+  now simulates the extracted cell.
 
 Taps.
   With taps only below each row, the 16 um PMOS and NMOS devices were more than 15 um from a tap

@@ -30,7 +30,8 @@ TITLE = """Crossings
 This file is written by ``tools/crossings.py`` (``make crossings``) and is not edited by hand. Each
 block's shortest bench was run once at the crossings of the specification's process, supply,
 temperature and passive ranges, outside CI. The lines below are the bench's own output as printed by
-``signoff sim``, failures included. The schematic netlists were simulated, with estimated wire loads.
+``signoff sim``, failures included. kok_mem was simulated as extracted from its layout (``make pex``),
+the other blocks as schematics with estimated wire loads.
 """
 
 
