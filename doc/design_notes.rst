@@ -180,6 +180,15 @@ Extracted cell four times slower.
   and stab at tt took 1.7 min with margins of 63.05 and 49.88 degrees. Every bench of the converter
   now simulates the extracted cell.
 
+Compensation slip hidden by the wiring.
+  The planted fault that moves kn's compensation capacitor to dn gave a regulation margin of 4.9
+  degrees on the schematic. Drawn and extracted with the same slip (the layout script takes its nets
+  from the netlist), the copy cascode loop read 79.7 degrees at tt, against 80.1 without the slip,
+  with its crossover at 23 instead of 15 MHz, because kn's own wiring of about 200 fF becomes the
+  dominant pole. The slip is harmless in this layout, so the fault is no longer caught and stays in
+  the list as a miss. The same slip on the MDAC's diode-side drain amplifier, whose nodes are not
+  drawn yet, reads 21.7 degrees and is planted as well.
+
 Taps.
   With taps only below each row, the 16 um PMOS and NMOS devices were more than 15 um from a tap
   (LU.2, LU.3 in Magic's rules). Every row now has a tap strip above and below it.

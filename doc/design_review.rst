@@ -184,10 +184,12 @@ worked through a cycle-by-cycle model of the conversion, which added M1 to M4.
      - The 0 V probes and wire capacitors inside kok_mem fail LVS, and extraction merges the probe nets.
      - The product netlist has no probes. ``stab`` moves the gates on each loop net to a probe node in its
        own copy of the simulated netlist, so it runs on an extracted cell too.
-     - ``stab``; the planted fault ``mem_cascode_cap_on_drain`` (4.9 degrees at tt on the new testbench).
-       The wire capacitors are gone and the drawn cell passes LVS in ``signoff/kok_mem.toml``. ``stab`` ran
-       once at tt on the extracted cell, with a layout key added to a scratch copy of the configuration:
-       63.05 and 50.03 degrees, against 62.7 and 50.0 on the schematic.
+     - ``stab``, which now runs on the extracted cell: 63.05 and 49.88 degrees at tt, against 62.7 and 50.0
+       on the schematic. The wire capacitors are gone and the drawn cell passes LVS in
+       ``signoff/kok_mem.toml``. The planted fault ``mem_cascode_cap_on_drain`` read 4.9 degrees at tt on
+       the schematic, but on the extracted cell the wiring of kn (about 200 fF) keeps the loop at 79 degrees
+       with the slip, so it is no longer caught and is listed as a miss. The planted fault
+       ``mdac_diode_cap_on_drain`` (21.7 degrees at tt) guards the same kind of slip.
    * - V6
      - moderate
      - ``topshift`` placed its inputs at an assumed transition and read codes 3.5 ns before ``valid``, so
