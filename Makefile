@@ -5,12 +5,16 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pex gmid check test signoff convert crossings clean
+.PHONY: all rtl flow layout pex gmid check test signoff convert crossings clean
 
 all: rtl layout pex
 
 rtl:
 	$(MAKE) -C rtl
+
+# the sequencer through the stock ORFS flow on sky130hd; prints its slack, violations and power
+flow:
+	$(PYTHON) flow/run.py
 
 # kok_mem drawn from its netlist with the kit's device generators; also redraws doc/kok_mem_layout.png
 layout: build/lay/kok_mem.gds

@@ -135,6 +135,56 @@ mirrored against their partners about a vss shield, so common nets couple to bot
    * - ports
      - vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb, labelled on met3
 
+Sequencer layout
+----------------
+
+The sequencer is synthesised and routed on sky130hd by the stock OpenROAD flow (ORFS), run by
+``flow/run.py`` (``make flow``, and the command testbench ``flow``). Yosys reads the RTL with
+read_slang. The flow times and repairs the block at two Liberty corners at once, ss at -40 C and
+1.60 V for setup and ff at -40 C and 1.95 V for hold. These are the kit's nearest views to the
+specification's 1.62 to 1.98 V and -40 to 125 C, because the kit has no view above 100 C and at
+1.60 V its cells are slower cold than hot. Every cell and net delay is derated by 5 %, early and late.
+
+The clock is the 5 MHz clock from kok_clkgen, and the port budgets count from its rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Budget
+     - Reason
+   * - qhi, qlo
+     - arrive 20 to 60 ns after the edge
+     - the MDAC's digit latch is transparent from about 25 to 45 ns, and the digit is read at the
+       falling edge
+   * - rst_n
+     - arrives 0 to 10 ns after the edge
+     - asynchronous, its release is taken by two registers
+   * - phase_a, phase_b, in_sel, csel_req, cmp_en, dac_en, code, valid
+     - 10 ns before the next rising edge, 20 fF load
+     - registered at the rising edge by kok_clkgen or by the chip's logic
+
+The power is the flow's own report_power with OpenSTA's default activity, which toggles every input
+0.1 times a clock cycle and propagates through the registers and gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack (slow corner, qhi to the digit sum)
+     - 36.0 ns, 38.9 ns at the fast corner
+   * - worst hold slack (fast corner, reset synchroniser)
+     - 0.12 ns, 0.53 ns at the slow corner
+   * - detailed-route DRC and antenna violations
+     - 0
+   * - power at 5 MHz
+     - 23.1 uW at the fast corner, 15.6 uW at the slow corner
+   * - cells
+     - 226 (33 registers), 1924 um2 in a die of 75 x 75 um
+   * - run time of the flow, two threads
+     - 111 s CPU, 88 s wall with 8 cores busy
+
 Changes from the original
 -------------------------
 

@@ -266,6 +266,11 @@ Clear and strobe overlapped at ff.
   at different points on it, so the strobe started 40 ps before the clear ended. Two more inverters
   sharpen the edge and a delay cell sits in the strobe path.
 
+Flow figures not read.
+  The first flow script printed its figures as flow.setup_slack_ns and so on, and signoff found no
+  value for the flow rows, because a command testbench prints bare names and signoff adds the
+  bench's own. The script now prints setup_slack_ns, hold_slack_ns, violations and power_uw.
+
 Converter and benches
 ---------------------
 

@@ -176,6 +176,7 @@ comparison was made after the clean-clone run, so that run's startup times are a
 |---|---|
 | `netlist/` | one SPICE subcircuit a block; `kokiva.spice` wires them and holds the sequencer's d_cosim instance |
 | `rtl/` | `kokiva_seq.sv`, the sequencer with redundant-digit correction, and its Makefile |
+| `flow/` | the sequencer's ORFS design files (sky130hd) and `run.py`, which routes it and prints its slack, violations and power |
 | `benches/` | ngspice decks: conv, mem, memmatch, cmp, mdac, topshift, stab, startup, overrange |
 | `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling, over-range recovery; the drivers of the command testbenches cmp, stab (loop probes) and topshift |
 | `tools/gmid.py` | generator of the gm/ID tables in `doc/gmid/` (ngspice DC sweeps of the kit's models) |
