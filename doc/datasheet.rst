@@ -183,7 +183,7 @@ The power is the flow's own report_power with OpenSTA's default activity, which 
    * - cells
      - 226 (33 registers), 1924 um2 in a die of 75 x 75 um
    * - run time of the flow, two threads
-     - 111 s CPU, 88 s wall with 8 cores busy
+     - 94 to 111 s CPU and 74 to 88 s wall over five runs, with the machine's 8 cores busy
 
 Changes from the original
 -------------------------

@@ -89,6 +89,14 @@ print(f"flow: {usage.ru_utime + usage.ru_stime:.0f} s CPU, {wall:.0f} s wall, "
 if result.returncode != 0:
     fail(f"make finish exited with {result.returncode}")
 
+# The flow rewrites the SDC at every stage, so the derate is looked for in the final one.
+final_sdc = WORK / "results" / "sky130hd" / "kokiva_seq" / "base" / "6_final.sdc"
+if not final_sdc.is_file():
+    fail(f"no {final_sdc.relative_to(ROOT)}")
+for derate in ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500"):
+    if derate not in final_sdc.read_text():
+        fail(f"no '{derate}' in {final_sdc.relative_to(ROOT)}")
+
 # figures of the routed block
 setup = metric("6_report", "finish__timing__setup__ws")
 hold = metric("6_report", "finish__timing__hold__ws")
