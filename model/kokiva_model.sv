@@ -1,0 +1,156 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the Kokiva converter around the unchanged sequencer. Each memory cell keeps
+// the residue it holds, referred to its input, so that its output into the other cell is twice that
+// residue. At every rising clock edge the registered requests decide which cell samples what: cell A
+// the input in cycle 0, otherwise the sampling cell takes twice the holding cell's residue minus the
+// MDAC's d FS, where d is decided by the comparator pair on the cell that csel selects.
+
+module kokiva_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  real        x_ua,
+    input  real        icm_ua,
+    output logic [7:0] code,
+    output logic       valid
+);
+
+    // parameters, ideal unless +params names a file
+    real gain_a, offset_a_ua, second_a, third_a;
+    real gain_b, offset_b_ua, second_b, third_b;
+    real settled, noise_na, cm_to_diff;
+    real thr_hi_ua, thr_lo_ua;
+    real cmp_hi_offset_a_ua, cmp_lo_offset_a_ua, cmp_hi_offset_b_ua, cmp_lo_offset_b_ua;
+    real mdac_fs_ua;
+    integer seed;
+
+    task automatic set_parameter(input string key, input real value);
+        if (key == "gain_a") gain_a = value;
+        else if (key == "offset_a_ua") offset_a_ua = value;
+        else if (key == "second_a") second_a = value;
+        else if (key == "third_a") third_a = value;
+        else if (key == "gain_b") gain_b = value;
+        else if (key == "offset_b_ua") offset_b_ua = value;
+        else if (key == "second_b") second_b = value;
+        else if (key == "third_b") third_b = value;
+        else if (key == "settled") settled = value;
+        else if (key == "noise_na") noise_na = value;
+        else if (key == "cm_to_diff") cm_to_diff = value;
+        else if (key == "thr_hi_ua") thr_hi_ua = value;
+        else if (key == "thr_lo_ua") thr_lo_ua = value;
+        else if (key == "cmp_hi_offset_a_ua") cmp_hi_offset_a_ua = value;
+        else if (key == "cmp_lo_offset_a_ua") cmp_lo_offset_a_ua = value;
+        else if (key == "cmp_hi_offset_b_ua") cmp_hi_offset_b_ua = value;
+        else if (key == "cmp_lo_offset_b_ua") cmp_lo_offset_b_ua = value;
+        else if (key == "mdac_fs_ua") mdac_fs_ua = value;
+        else if (key == "seed") seed = $rtoi(value);
+        else $fatal(1, "kokiva_model: unknown parameter %s", key);
+    endtask
+
+    initial begin
+        string file_name, line, key;
+        integer file, fields;
+        real value;
+
+        gain_a = 1.0;  offset_a_ua = 0.0;  second_a = 0.0;  third_a = 0.0;
+        gain_b = 1.0;  offset_b_ua = 0.0;  second_b = 0.0;  third_b = 0.0;
+        settled = 1.0;  noise_na = 0.0;  cm_to_diff = 0.0;
+        thr_hi_ua = 4.0;  thr_lo_ua = -4.0;
+        cmp_hi_offset_a_ua = 0.0;  cmp_lo_offset_a_ua = 0.0;
+        cmp_hi_offset_b_ua = 0.0;  cmp_lo_offset_b_ua = 0.0;
+        mdac_fs_ua = 16.0;
+        seed = 1;
+
+        if ($value$plusargs("params=%s", file_name)) begin
+            file = $fopen(file_name, "r");
+            if (file == 0) $fatal(1, "kokiva_model: cannot open %s", file_name);
+            while (!$feof(file)) begin
+                line = "";
+                void'($fgets(line, file));
+                if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+                fields = $sscanf(line, "%s = %f", key, value);
+                if (fields != 2) $fatal(1, "kokiva_model: %s: cannot read line %s", file_name, line);
+                set_parameter(key, value);
+            end
+            $fclose(file);
+        end
+    end
+
+    // sequencer
+    logic qhi, qlo;
+    logic phase_a, phase_b, in_sel, csel_req, cmp_en, dac_en;
+
+    kokiva_seq sequencer (
+        .clk, .rst_n, .qhi, .qlo,
+        .phase_a, .phase_b, .in_sel, .csel_req, .cmp_en, .dac_en,
+        .code, .valid
+    );
+
+    // memory cell: held output against twice the sampled input
+    function automatic real held_output(input real gain, input real offset, input real second,
+                                        input real third, input real input_ua);
+        real twice;
+        twice = 2.0 * input_ua;
+        return gain * twice + offset + second * twice * twice + third * twice * twice * twice;
+    endfunction
+
+    // one sample's input-referred noise in uA
+    function automatic real sample_noise_ua();
+        return noise_na * 1e-3 * $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
+    endfunction
+
+    // residues held by the cells, referred to their inputs
+    real residue_a, residue_b;
+    real target, holding, comparator_input;
+    integer digit;
+
+    initial begin
+        residue_a = 0.0;
+        residue_b = 0.0;
+        qhi = 1'b0;
+        qlo = 1'b1;
+    end
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            residue_a = 0.0;
+            residue_b = 0.0;
+            qhi <= 1'b0;
+            qlo <= 1'b1;
+        end else begin
+            // comparators on the selected holding cell
+            digit = 0;
+            if (cmp_en) begin
+                comparator_input = csel_req ? residue_b : residue_a;
+                if (comparator_input > thr_hi_ua + (csel_req ? cmp_hi_offset_b_ua : cmp_hi_offset_a_ua))
+                    digit = 1;
+                else if (comparator_input <= thr_lo_ua + (csel_req ? cmp_lo_offset_b_ua : cmp_lo_offset_a_ua))
+                    digit = -1;
+                qhi <= #45 digit == 1;
+                qlo <= #45 digit != -1;
+            end
+
+            // sampling cell's input: the converter's input or 2 r - d FS
+            holding = phase_a ? residue_b : residue_a;
+            if (in_sel) target = x_ua + cm_to_diff * icm_ua;
+            else        target = 2.0 * holding;
+            if (dac_en) target = target - digit * mdac_fs_ua;
+            target = target + sample_noise_ua();
+
+            // The cells rest with no input whenever no decision needs them, so a sample
+            // settles from zero at the start of every frame.
+            if (phase_a) begin
+                residue_a = settled * held_output(gain_a, offset_a_ua, second_a, third_a, target) / 2.0
+                            + (1.0 - settled) * residue_a;
+                if (!cmp_en || !csel_req) residue_b = 0.0;
+            end else if (phase_b) begin
+                residue_b = settled * held_output(gain_b, offset_b_ua, second_b, third_b, target) / 2.0
+                            + (1.0 - settled) * residue_b;
+            end else begin
+                if (!cmp_en || csel_req) residue_a = 0.0;
+                if (!cmp_en || !csel_req) residue_b = 0.0;
+            end
+        end
+    end
+
+endmodule
