@@ -18,7 +18,7 @@ module kokiva_model (
     // parameters, ideal unless +params names a file
     real gain_a, offset_a_ua, second_a, third_a;
     real gain_b, offset_b_ua, second_b, third_b;
-    real settled, noise_na, cm_to_diff;
+    real settled, noise_first_na, noise_na, cm_to_diff;
     real thr_hi_ua, thr_lo_ua;
     real cmp_hi_offset_a_ua, cmp_lo_offset_a_ua, cmp_hi_offset_b_ua, cmp_lo_offset_b_ua;
     real mdac_fs_ua;
@@ -34,6 +34,7 @@ module kokiva_model (
         else if (key == "second_b") second_b = value;
         else if (key == "third_b") third_b = value;
         else if (key == "settled") settled = value;
+        else if (key == "noise_first_na") noise_first_na = value;
         else if (key == "noise_na") noise_na = value;
         else if (key == "cm_to_diff") cm_to_diff = value;
         else if (key == "thr_hi_ua") thr_hi_ua = value;
@@ -54,7 +55,7 @@ module kokiva_model (
 
         gain_a = 1.0;  offset_a_ua = 0.0;  second_a = 0.0;  third_a = 0.0;
         gain_b = 1.0;  offset_b_ua = 0.0;  second_b = 0.0;  third_b = 0.0;
-        settled = 1.0;  noise_na = 0.0;  cm_to_diff = 0.0;
+        settled = 1.0;  noise_first_na = 0.0;  noise_na = 0.0;  cm_to_diff = 0.0;
         thr_hi_ua = 4.0;  thr_lo_ua = -4.0;
         cmp_hi_offset_a_ua = 0.0;  cmp_lo_offset_a_ua = 0.0;
         cmp_hi_offset_b_ua = 0.0;  cmp_lo_offset_b_ua = 0.0;
@@ -94,9 +95,9 @@ module kokiva_model (
         return gain * twice + offset + second * twice * twice + third * twice * twice * twice;
     endfunction
 
-    // one sample's input-referred noise in uA
-    function automatic real sample_noise_ua();
-        return noise_na * 1e-3 * $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
+    // one sample's noise in uA, referred to the sampling cell's input
+    function automatic real sample_noise_ua(input real rms_na);
+        return rms_na * 1e-3 * $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
     endfunction
 
     // residues held by the cells, referred to their inputs
@@ -135,7 +136,7 @@ module kokiva_model (
             if (in_sel) target = x_ua + cm_to_diff * icm_ua;
             else        target = 2.0 * holding;
             if (dac_en) target = target - digit * mdac_fs_ua;
-            target = target + sample_noise_ua();
+            target = target + sample_noise_ua(in_sel ? noise_first_na : noise_na);
 
             // The cells rest with no input whenever no decision needs them, so a sample
             // settles from zero at the start of every frame.
