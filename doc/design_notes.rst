@@ -266,6 +266,67 @@ Clear and strobe overlapped at ff.
   at different points on it, so the strobe started 40 ps before the clear ended. Two more inverters
   sharpen the edge and a delay cell sits in the strobe path.
 
+Real-number model
+-----------------
+
+The model (``model/kokiva_model.sv``) runs the unchanged sequencer in Icarus, and the model bench
+(``python/kokiva/model.py``) fits its parameters at each corner from short decks on the extracted
+memory cell and the schematic comparator, MDAC and bias tree. Figures in this section come from the
+model, in single ``signoff sim signoff/kokiva.toml model`` runs at tt, ss and ff unless an entry says
+otherwise.
+
+Parameter file ignored in Icarus.
+  The first model looked its keys up with a ``case`` on a string, which Icarus 13 compiles but cannot
+  run: vvp printed operand width errors, set nothing and carried on, so an unknown key did not stop
+  the run either. The keys are now compared in an if-else chain, and an unknown key or an unreadable
+  line ends the run with ``$fatal``.
+
+Ramp short of code 0 at 3 sigma.
+  The code-density ramp first ran 2 LSB past each end. With both cells at 3 sigma of offset (1.25 uA
+  on the held output at tt) one case hit code 0 ten times and another never, so the histogram could
+  not be read. The ramp now runs 12 LSB past each end at 32 conversions an LSB, 8960 conversions in
+  about 1 CPU-s.
+
+Noise of the second cell read through the first.
+  The first noise deck had both cells sampling and referred B's gate noise to the input, then took
+  A's share out of it. This left 4.8 nA at tt, because A's gate noise is wider than B's tracking
+  bandwidth and does not reach B's gates at a gain of two. In ``benches/model_noise.sp`` A now holds,
+  with its gates tied through 1 Ohm to sources at their sampled voltages, while B samples. B's gate
+  noise then holds kT/C, the J sources and A's output devices, and is referred to B's own input
+  (33.0 nA at tt, against 22.4 nA for A sampling the input).
+
+MDAC full scale leaves the DNL alone.
+  A planted MDAC mirror slip was tried first in the model alone. At MDAC full scales of 15.8, 16.1,
+  16.2 and 16.4 uA the worst DNL stayed between 0.018 and 0.025 LSB, because every cycle subtracts the
+  same full scale, which is the converter's reference, so its error is a gain error of the whole
+  transfer. The planted fault of the model bench is therefore in the memory cell's cross mirror,
+  whose ratio sets the cell's gain of two.
+
+Odd finger count in the planted fault.
+  The planted fault first dropped one finger of XQON1 (15 at w=90), then a pair (14 at w=84). The
+  layout script stopped on both (``does not split into 6.0 x 2 units``, then ``more units placed than
+  it has``), because the cross-mirror array places each main as eight two-finger units. The fault now
+  keeps 16 fingers and narrows them (w=84), which the script draws.
+
+DNL at 3 sigma of mismatch over the bound.
+  With both cells at 3 sigma of gain and offset (gain sigma 0.38, 0.44 and 0.59 % and offset sigma
+  0.42, 0.51 and 0.42 uA at tt, ss and ff, from memmatch in the clean-clone run of d3384fa) and the
+  thresholds 1.5 uA off, the worst DNL is 1.23, 1.21 and 2.11 LSB at tt, ss and ff, with 0, 2 and 3
+  missing codes. The worst cases have the two cells' gains off in opposite directions, so every second
+  residue is amplified by a gain near 2 (1 - 0.011) and the major transitions move by about 1 % of
+  half the scale. Over 30 fixed-seed converters the worst DNL is 0.63, 0.66 and 0.57 LSB and mean plus
+  3 sigma is 0.63, 0.81 and 0.66 LSB, with no missing code. This is not fixed. It is the same spread
+  as the mem_gain_match row, whose planned answer is a digital gain calibration through the redundant
+  digit.
+
+Noise of one sample over its budget.
+  The model draws 33.0, 27.9 and 32.1 nA rms for each sample from the other cell at tt, ss and ff
+  (22.4, 20.4 and 21.8 nA for A's sample of the input), against the 25 nA that the architecture
+  budgets at 125 C. These are estimates from ``.noise`` on B's gates with A holding, integrated from
+  10 kHz to 100 GHz, and they include A's output devices. Referred to the converter's input over a
+  whole conversion they give 29.4, 26.0 and 28.6 nA, and the model's SNDR is 47.3, 47.8 and 47.5 dB.
+  Not fixed.
+
 Converter and benches
 ---------------------
 
