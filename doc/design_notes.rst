@@ -284,8 +284,10 @@ Parameter file ignored in Icarus.
 Ramp short of code 0 at 3 sigma.
   The code-density ramp first ran 2 LSB past each end. With both cells at 3 sigma of offset (1.25 uA
   on the held output at tt) one case hit code 0 ten times and another never, so the histogram could
-  not be read. The ramp now runs 12 LSB past each end at 32 conversions an LSB, 8960 conversions in
-  about 1 CPU-s.
+  not be read. At 12 LSB past each end the planted cross-mirror fault (held-output gain -3.0 %,
+  offset 1.36 uA) still never reached codes 0 to 6, because a cell gain below one shrinks the range
+  that the residues can reach. The ramp now runs 4.5 uA past each end at 32 conversions an LSB, 10496
+  conversions in about 1 CPU-s, and the faulted cell reaches code 0 below -18.4 uA.
 
 Noise of the second cell read through the first.
   The first noise deck had both cells sampling and referred B's gate noise to the input, then took

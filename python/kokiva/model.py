@@ -34,10 +34,10 @@ RAMP_UA = [-16.0, -12.0, -8.0, -4.0, 0.0, 4.0, 8.0, 12.0, 16.0]
 # +16 after -16 against +16 after +12 gives the settled fraction; +8 at Icm = 4 uA the common-mode leak
 STEP_FRAMES = [(-16.0, 0.0), (16.0, 0.0), (8.0, 4.0)]
 
-# code density: a ramp 12 LSB past both ends, which the cells' 3-sigma offsets need, 32 conversions
-# an LSB (0.03 LSB a hit, with no noise in the ramp runs)
+# code density: a ramp 4.5 uA past both ends, which a cell's gain error of a few percent needs to
+# reach codes 0 and 255, at 32 conversions an LSB (0.03 LSB a hit, with no noise in the ramp runs)
 RAMP_HITS_PER_LSB = 32
-RAMP_OVERDRIVE_UA = 12 * LSB_UA
+RAMP_OVERDRIVE_UA = 4.5
 # coherent tone: 1967 cycles in 4096 conversions at 500 kS/s is 240.11 kHz, and 1967 is odd
 TONE_LENGTH = 4096
 TONE_CYCLES = 1967
