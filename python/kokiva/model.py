@@ -349,7 +349,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # Noise in the model is an estimate from .noise on the memory cell (benches/model_noise.sp).
+    # noise at the converter's input, the later samples halved once a cycle
     input_noise = math.sqrt(noise_first ** 2 + sum((noise_later / 2 ** stage) ** 2 for stage in range(1, 8)))
     figures = {
         "gain": cell["gain"], "gain_err_pct": (cell["gain"] - 1) * 100, "offset_ua": cell["offset_ua"],
@@ -376,6 +376,9 @@ def main():
         print("note: missing codes " + " ".join(str(code) for code in nominal["missing"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+        if name == "sndr_db":
+            print(f"note: sndr_db is of {TONE_CYCLES} cycles in {TONE_LENGTH} conversions, with noise "
+                  "estimated from .noise on the memory cell (benches/model_noise.sp)")
     return 0
 
 
