@@ -308,7 +308,10 @@ Odd finger count in the planted fault.
   The planted fault first dropped one finger of XQON1 (15 at w=90), then a pair (14 at w=84). The
   layout script stopped on both (``does not split into 6.0 x 2 units``, then ``more units placed than
   it has``), because the cross-mirror array places each main as eight two-finger units. The fault now
-  keeps 16 fingers and narrows them (w=84), which the script draws.
+  keeps 16 fingers and narrows them (w=84), which the script draws. With the patch applied in a
+  scratch copy and the cell drawn and extracted again, the model bench at tt fitted a held-output gain
+  error of -3.03 % and an offset of 1.36 uA, and read a DNL of 1 LSB with 2 missing codes and an SNDR
+  of 39.6 dB.
 
 DNL at 3 sigma of mismatch over the bound.
   With both cells at 3 sigma of gain and offset (gain sigma 0.38, 0.44 and 0.59 % and offset sigma
