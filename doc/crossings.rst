@@ -4,9 +4,10 @@ Crossings
 This file is written by ``tools/crossings.py`` (``make crossings``) and is not edited by hand. Each
 block's shortest bench was run once at the crossings of the specification's process, supply,
 temperature and passive ranges, outside CI. The lines below are the bench's own output as printed by
-``signoff sim``, failures included. The schematic netlists were simulated, with estimated wire loads.
+``signoff sim``, failures included. kok_mem was simulated as extracted from its layout (``make pex``),
+the other blocks as schematics with estimated wire loads.
 
-Run on 2026-12-22 from revision e35e804.
+Run on 2026-12-22 from revision 5bc4db4.
 
 .. list-table::
    :header-rows: 1
@@ -29,54 +30,519 @@ Run on 2026-12-22 from revision e35e804.
 mem: kok_mem, held output, with kok_cmp's legs as the copies' load
 ------------------------------------------------------------------
 
-``signoff sim tools/crossings.toml mem --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 3 --out build/crossings/mem`` ended with exit code 0.
+``signoff sim tools/crossings.toml mem --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings/mem`` ended with exit code 0.
 
 ::
 
-   mem ss_1v62_125c: heldp=-3.203e-05..3.1923e-05, heldn=-3.2023e-05..3.193e-05, legp=-1.3278e-05..1.5831e-05, legn=-1.327e-05..1.5835e-05, held_err_na=50.47, held_cm_na=49.885, copy_cm_ua=1.2828, gain_err_pct=-0.07325, copy_gain_err_pct=-9.0406, supply=0.00027558, cell_current_ua=275.58, vs=1.62, vg=0.60863, vtg=1.1968, vts=0.60863, sw_ov_mv=423.17
-   mem ff_1v62_125c: heldp=-3.2057e-05..3.1901e-05, heldn=-3.2064e-05..3.1894e-05, legp=-1.629e-05..1.5367e-05, legn=-1.6281e-05..1.536e-05, held_err_na=24.13, held_cm_na=81.59, copy_cm_ua=1.7615, gain_err_pct=-0.06518, copy_gain_err_pct=-1.0973, supply=0.00028134, cell_current_ua=281.34, vs=1.62, vg=0.57691, vtg=1.0291, vts=0.57691, sw_ov_mv=590.89
-   mem ss_1v98_m40c: heldp=-3.1974e-05..3.1962e-05, heldn=-3.1971e-05..3.1965e-05, legp=-1.5111e-05..1.6095e-05, legn=-1.511e-05..1.6096e-05, held_err_na=38.9, held_cm_na=4.635, copy_cm_ua=0.52229, gain_err_pct=-0.099547, copy_gain_err_pct=-2.4812, supply=0.00027081, cell_current_ua=270.81, vs=1.98, vg=0.70153, vtg=1.4303, vts=0.70153, sw_ov_mv=549.67
-   mem ss_1v98_125c: heldp=-3.2032e-05..3.1925e-05, heldn=-3.2022e-05..3.1934e-05, legp=-1.6094e-05..1.5813e-05, legn=-1.6089e-05..1.5818e-05, held_err_na=50.34, held_cm_na=48.86, copy_cm_ua=0.22594, gain_err_pct=-0.067039, copy_gain_err_pct=-0.29039, supply=0.00027367, cell_current_ua=273.67, vs=1.98, vg=0.60878, vtg=1.197, vts=0.60878, sw_ov_mv=783.01
-   mem ss_rc_low: heldp=-3.1975e-05..3.1959e-05, heldn=-3.1976e-05..3.1958e-05, legp=-1.4973e-05..1.6232e-05, legn=-1.4973e-05..1.623e-05, held_err_na=33.66, held_cm_na=8.64, copy_cm_ua=0.63062, gain_err_pct=-0.10437, copy_gain_err_pct=-2.4901, supply=0.00027435, cell_current_ua=274.35, vs=1.62, vg=0.70133, vtg=1.4301, vts=0.70133, sw_ov_mv=189.89
-   mem ff_rc_high: heldp=-3.2094e-05..3.191e-05, heldn=-3.2085e-05..3.1935e-05, legp=-1.8931e-05..1.5344e-05, legn=-1.8896e-05..1.5355e-05, held_err_na=28.535, held_cm_na=87.29, copy_cm_ua=1.9448, gain_err_pct=0.019656, copy_gain_err_pct=7.0721, supply=0.00027686, cell_current_ua=276.86, vs=1.98, vg=0.57723, vtg=1.0294, vts=0.57723, sw_ov_mv=950.55
-   row held_output, met on the schematic: 50.47 nA (at most 60) at ss_1v62_125c; 6 values from 24.13 to 50.47
-   Not a sign-off. Schematic of kok_mem, kok_cmp; runs in build/crossings/mem/spec
+   mem ss_1v62_125c: heldp=-3.2055e-05..3.1932e-05, heldn=-3.2053e-05..3.1932e-05, legp=-1.3284e-05..1.585e-05, legn=-1.3284e-05..1.5852e-05, held_err_na=55.495, held_cm_na=61.6, copy_cm_ua=1.2836, gain_err_pct=-0.021094, copy_gain_err_pct=-8.952, supply=0.0002884, cell_current_ua=288.4, vs=1.62, vg=0.60873, vtg=1.1969, vts=0.60873, sw_ov_mv=423.06
+   mem ff_1v62_125c: heldp=-3.2136e-05..3.1922e-05, heldn=-3.2131e-05..3.1927e-05, legp=-1.6309e-05..1.5395e-05, legn=-1.6305e-05..1.5394e-05, held_err_na=31.1, held_cm_na=104.5, copy_cm_ua=1.7612, gain_err_pct=0.089984, copy_gain_err_pct=-0.93448, supply=0.00029161, cell_current_ua=291.61, vs=1.62, vg=0.57695, vtg=1.0291, vts=0.57695, sw_ov_mv=590.85
+   mem ss_1v98_m40c: heldp=-3.1985e-05..3.1986e-05, heldn=-3.1988e-05..3.1983e-05, legp=-1.512e-05..1.6105e-05, legn=-1.5122e-05..1.6104e-05, held_err_na=25.015, held_cm_na=3.2805, copy_cm_ua=0.52085, gain_err_pct=-0.045625, copy_gain_err_pct=-2.4201, supply=0.00028917, cell_current_ua=289.17, vs=1.98, vg=0.70155, vtg=1.4303, vts=0.70155, sw_ov_mv=549.65
+   mem ss_1v98_125c: heldp=-3.2061e-05..3.1939e-05, heldn=-3.2057e-05..3.1942e-05, legp=-1.6094e-05..1.5831e-05, legn=-1.6093e-05..1.5834e-05, held_err_na=54.155, held_cm_na=59.695, copy_cm_ua=0.22661, gain_err_pct=-0.0010156, copy_gain_err_pct=-0.23077, supply=0.00028968, cell_current_ua=289.68, vs=1.98, vg=0.60887, vtg=1.1971, vts=0.60887, sw_ov_mv=782.91
+   mem ss_rc_low: heldp=-3.1985e-05..3.1977e-05, heldn=-3.1989e-05..3.1972e-05, legp=-1.4981e-05..1.6239e-05, legn=-1.4983e-05..1.6236e-05, held_err_na=21.11, held_cm_na=7.006, copy_cm_ua=0.62936, gain_err_pct=-0.061148, copy_gain_err_pct=-2.4422, supply=0.00028753, cell_current_ua=287.53, vs=1.62, vg=0.70135, vtg=1.4301, vts=0.70135, sw_ov_mv=189.87
+   mem ff_rc_high: heldp=-3.2164e-05..3.1931e-05, heldn=-3.2158e-05..3.1934e-05, legp=-1.892e-05..1.5376e-05, legn=-1.8903e-05..1.5373e-05, held_err_na=49.09, held_cm_na=114.87, copy_cm_ua=1.9406, gain_err_pct=0.14624, copy_gain_err_pct=7.1443, supply=0.00029278, cell_current_ua=292.78, vs=1.98, vg=0.57731, vtg=1.0295, vts=0.57731, sw_ov_mv=950.47
+   row held_output, met on the schematic: 55.495 nA (at most 60) at ss_1v62_125c; 6 values from 21.11 to 55.495
+   Not a sign-off. Schematic of kok_cmp; runs in build/crossings/mem/spec
 
 cmp: kok_cmp through the memory cells' copy path, means only (no mismatch samples)
 ----------------------------------------------------------------------------------
 
-``signoff sim tools/crossings.toml cmp --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 3 --out build/crossings/cmp`` ended with exit code 0.
+``signoff sim tools/crossings.toml cmp --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings/cmp`` ended with exit code 0.
 
 ::
 
-   cmp ss_1v62_125c: hi_from_below_ua=4.0938, hi_from_above_ua=4.0312, thr_hi_ua=4.0938, lo_from_below_ua=-4.0312, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
-   cmp ff_1v62_125c: hi_from_below_ua=3.9062, hi_from_above_ua=3.8438, thr_hi_ua=3.8438, lo_from_below_ua=-3.8438, lo_from_above_ua=-3.9062, thr_lo_ua=-3.8438
-   cmp ss_1v98_m40c: hi_from_below_ua=4.0938, hi_from_above_ua=4.0938, thr_hi_ua=4.0938, lo_from_below_ua=-4.0938, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
-   cmp ss_1v98_125c: hi_from_below_ua=3.9688, hi_from_above_ua=3.9688, thr_hi_ua=3.9688, lo_from_below_ua=-3.9688, lo_from_above_ua=-3.9688, thr_lo_ua=-3.9688
-   cmp ss_rc_low: hi_from_below_ua=4.0938, hi_from_above_ua=4.0938, thr_hi_ua=4.0938, lo_from_below_ua=-4.0938, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
-   cmp ff_rc_high: hi_from_below_ua=3.7812, hi_from_above_ua=3.7188, thr_hi_ua=3.7188, lo_from_below_ua=-3.7188, lo_from_above_ua=-3.7812, thr_lo_ua=-3.7188
-   Not a sign-off. Schematic of kok_mem, kok_cmp; runs in build/crossings/cmp/spec
+   cmp ss_1v62_125c: hi_from_below_ua=4.2188, hi_from_above_ua=3.9062, thr_hi_ua=4.2188, lo_from_below_ua=-3.9062, lo_from_above_ua=-4.2188, thr_lo_ua=-4.2188
+   cmp ff_1v62_125c: hi_from_below_ua=4.0312, hi_from_above_ua=3.7812, thr_hi_ua=3.7812, lo_from_below_ua=-3.7812, lo_from_above_ua=-4.0312, thr_lo_ua=-3.7812
+   cmp ss_1v98_m40c: hi_from_below_ua=4.0938, hi_from_above_ua=4.0312, thr_hi_ua=4.0938, lo_from_below_ua=-4.0312, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
+   cmp ss_1v98_125c: hi_from_below_ua=4.0312, hi_from_above_ua=3.9062, thr_hi_ua=3.9062, lo_from_below_ua=-3.9062, lo_from_above_ua=-4.0312, thr_lo_ua=-3.9062
+   cmp ss_rc_low: hi_from_below_ua=4.0938, hi_from_above_ua=4.0312, thr_hi_ua=4.0938, lo_from_below_ua=-4.0938, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
+   cmp ff_rc_high: hi_from_below_ua=3.8438, hi_from_above_ua=3.5938, thr_hi_ua=3.5938, lo_from_below_ua=-3.5938, lo_from_above_ua=-3.8438, thr_lo_ua=-3.5938
+   Not a sign-off. Schematic of kok_cmp; runs in build/crossings/cmp/spec
 
 mdac: kok_mdac and kok_bias, MDAC full scale
 --------------------------------------------
 
-``signoff sim tools/crossings.toml mdac --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 3 --out build/crossings/mdac`` ended with exit code 0.
+``signoff sim tools/crossings.toml mdac --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings/mdac`` ended with exit code 0.
 
 ::
 
-   mdac ss_1v62_125c: vx_v=0.40664, iref_ua=8.0459, ref_share_pct=0.57423, line_ro_mohm=376.07, fs_ua=16.079, fs_err_pct=-0.081333, fs_cm_ua=0.031844
-   mdac ff_1v62_125c: vx_v=0.3691, iref_ua=8.0475, ref_share_pct=0.59417, line_ro_mohm=383.27, fs_ua=16.08, fs_err_pct=-0.092522, fs_cm_ua=0.042487
-   mdac ss_1v98_m40c: vx_v=0.51232, iref_ua=8.0611, ref_share_pct=0.76381, line_ro_mohm=319.89, fs_ua=16.117, fs_err_pct=-0.030728, fs_cm_ua=0.015492
-   mdac ss_1v98_125c: vx_v=0.40688, iref_ua=8.0639, ref_share_pct=0.79915, line_ro_mohm=519.34, fs_ua=16.118, fs_err_pct=-0.061754, fs_cm_ua=0.029138
-   mdac ss_rc_low: vx_v=0.51205, iref_ua=8.0431, ref_share_pct=0.53885, line_ro_mohm=238.23, fs_ua=16.078, fs_err_pct=-0.049134, fs_cm_ua=0.017433
-   mdac ff_rc_high: vx_v=0.36925, iref_ua=8.0655, ref_share_pct=0.81909, line_ro_mohm=472.31, fs_ua=16.119, fs_err_pct=-0.071376, fs_cm_ua=0.039867
-   mdac ss_1v62_125c vdd=1.62: vx_v=0.40664, iref_ua=8.0459, ref_share_pct=0.57423, line_ro_mohm=376.07, fs_ua=16.079, fs_err_pct=-0.081333, fs_cm_ua=0.031844
-   mdac ff_1v62_125c vdd=1.62: vx_v=0.3691, iref_ua=8.0475, ref_share_pct=0.59417, line_ro_mohm=383.27, fs_ua=16.08, fs_err_pct=-0.092522, fs_cm_ua=0.042487
-   mdac ss_1v98_m40c vdd=1.62: vx_v=0.51205, iref_ua=8.0431, ref_share_pct=0.53885, line_ro_mohm=238.23, fs_ua=16.078, fs_err_pct=-0.049134, fs_cm_ua=0.017433
-   mdac ss_1v98_125c vdd=1.62: vx_v=0.40664, iref_ua=8.0459, ref_share_pct=0.57423, line_ro_mohm=376.07, fs_ua=16.079, fs_err_pct=-0.081333, fs_cm_ua=0.031844
-   mdac ss_rc_low vdd=1.62: vx_v=0.51205, iref_ua=8.0431, ref_share_pct=0.53885, line_ro_mohm=238.23, fs_ua=16.078, fs_err_pct=-0.049134, fs_cm_ua=0.017433
-   mdac ff_rc_high vdd=1.62: vx_v=0.3691, iref_ua=8.0475, ref_share_pct=0.59417, line_ro_mohm=383.27, fs_ua=16.08, fs_err_pct=-0.092522, fs_cm_ua=0.042487
-   row mdac_full_scale, met on the schematic: -0.0925223 % (at least -0.6, at most 0.6) at ff_1v62_125c; 6 values from -0.092522 to -0.030728
+   mdac ss_1v62_125c: vx_v=0.40664, iref_ua=8.0459, ref_share_pct=0.57423, line_ro_mohm=376.07, fs_ua=16.079, fs_err_pct=-0.081544, fs_cm_ua=0.031776, source_before=1.6095e-05, source_after=1.6089e-05, src_recovery_na=5.19
+   mdac ff_1v62_125c: vx_v=0.3691, iref_ua=8.0475, ref_share_pct=0.59417, line_ro_mohm=383.27, fs_ua=16.08, fs_err_pct=-0.092849, fs_cm_ua=0.042382, source_before=1.6101e-05, source_after=1.611e-05, src_recovery_na=9
+   mdac ss_1v98_m40c: vx_v=0.51232, iref_ua=8.0611, ref_share_pct=0.76381, line_ro_mohm=319.89, fs_ua=16.117, fs_err_pct=-0.03073, fs_cm_ua=0.015492, source_before=1.6125e-05, source_after=1.612e-05, src_recovery_na=5.39
+   mdac ss_1v98_125c: vx_v=0.40688, iref_ua=8.0639, ref_share_pct=0.79915, line_ro_mohm=519.34, fs_ua=16.118, fs_err_pct=-0.061947, fs_cm_ua=0.029075, source_before=1.6132e-05, source_after=1.613e-05, src_recovery_na=2.43
+   mdac ss_rc_low: vx_v=0.51205, iref_ua=8.0431, ref_share_pct=0.53885, line_ro_mohm=238.23, fs_ua=16.078, fs_err_pct=-0.049136, fs_cm_ua=0.017432, source_before=1.6087e-05, source_after=1.6082e-05, src_recovery_na=4.87
+   mdac ff_rc_high: vx_v=0.36925, iref_ua=8.0655, ref_share_pct=0.81909, line_ro_mohm=472.31, fs_ua=16.119, fs_err_pct=-0.071671, fs_cm_ua=0.039772, source_before=1.6139e-05, source_after=1.6148e-05, src_recovery_na=8.43
+   mdac ss_1v62_125c vdd=1.62: vx_v=0.40664, iref_ua=8.0459, ref_share_pct=0.57423, line_ro_mohm=376.07, fs_ua=16.079, fs_err_pct=-0.081544, fs_cm_ua=0.031776, source_before=1.6095e-05, source_after=1.6089e-05, src_recovery_na=5.19
+   mdac ff_1v62_125c vdd=1.62: vx_v=0.3691, iref_ua=8.0475, ref_share_pct=0.59417, line_ro_mohm=383.27, fs_ua=16.08, fs_err_pct=-0.092849, fs_cm_ua=0.042382, source_before=1.6101e-05, source_after=1.611e-05, src_recovery_na=9
+   mdac ss_1v98_m40c vdd=1.62: vx_v=0.51205, iref_ua=8.0431, ref_share_pct=0.53885, line_ro_mohm=238.23, fs_ua=16.078, fs_err_pct=-0.049136, fs_cm_ua=0.017432, source_before=1.6087e-05, source_after=1.608e-05, src_recovery_na=6.96
+   mdac ss_1v98_125c vdd=1.62: vx_v=0.40664, iref_ua=8.0459, ref_share_pct=0.57423, line_ro_mohm=376.07, fs_ua=16.079, fs_err_pct=-0.081544, fs_cm_ua=0.031776, source_before=1.6095e-05, source_after=1.6089e-05, src_recovery_na=5.19
+   mdac ss_rc_low vdd=1.62: vx_v=0.51205, iref_ua=8.0431, ref_share_pct=0.53885, line_ro_mohm=238.23, fs_ua=16.078, fs_err_pct=-0.049136, fs_cm_ua=0.017432, source_before=1.6087e-05, source_after=1.6082e-05, src_recovery_na=4.87
+   mdac ff_rc_high vdd=1.62: vx_v=0.3691, iref_ua=8.0475, ref_share_pct=0.59417, line_ro_mohm=383.27, fs_ua=16.08, fs_err_pct=-0.092849, fs_cm_ua=0.042382, source_before=1.6101e-05, source_after=1.612e-05, src_recovery_na=18.92
+   row mdac_full_scale, met on the schematic: -0.0928488 % (at least -0.6, at most 0.6) at ff_1v62_125c; 6 values from -0.092849 to -0.03073
    row bias_line_resistance, met on the schematic: 238.234 MOhm (at least 80) at ss_1v98_m40c vdd=1.62; 6 values from 238.23 to 383.27
    Not a sign-off. Schematic of kok_bias, kok_mdac; runs in build/crossings/mdac/spec
+
+clkgen: kok_clkgen edge order with the sequencer in d_cosim
+-----------------------------------------------------------
+
+``python3 tests/test_clkgen.py ss_1v62_125c build/crossings/clkgen/ss_1v62_125c`` ended with exit code 0.
+
+::
+
+   t1 = 1.1005e-06
+   t1_sa = 1.10103e-06
+   t1_sba = 1.10113e-06
+   t1_sb = 1.10669e-06
+   t1_sbb = 1.1067e-06
+   t1_drv = 1.10425e-06
+   t1_ina = 1.10407e-06
+   t1_clr = 1.13236e-06
+   t1_strobe = 1.13266e-06
+   t1_load_on = 1.13241e-06
+   t1_load = 1.15702e-06
+   t1_window = 1.15756e-06
+   t2 = 1.3005e-06
+   t2_sb = 1.30102e-06
+   t2_sbb = 1.30112e-06
+   t2_sa = 1.30668e-06
+   t2_sba = 1.30669e-06
+   t2_drv = 1.30442e-06
+   t2_csel = 1.30406e-06
+   t2_mdac = 1.30367e-06
+   t2_window = 1.35753e-06
+   strobe_idle_v = 0.000300205
+   strobe_idle9_v = 0.000769013
+   mdac_idle_v = 0.000582225
+   rest_a8_v = 1.62
+   rest_a9_v = 1.62
+   rest_b9_v = 1.62
+   rest_b0_v = 1.62
+   hold_b8_v = 7.53822e-07
+   rest_drva_v = 2.09055e-05
+   rest_drvb_v = 1.5015e-08
+   rest_drvb0_v = 1.61517e-08
+   reset_sa_v = 1.62
+   reset_sb_v = 1.62
+   reset2_sa_v = 1.61999
+   reset2_sb_v = 1.61999
+   reset2_drva_v = 1.91551e-06
+   reset2_drvb_v = 1.90006e-08
+   reset2_ina_v = 1.71785e-06
+   reset2_toa_v = 0.000571379
+   reset2_tob_v = 0.000571572
+   release_sa_v = 1.62
+   release_sb_v = 1.62
+   release2_sa_v = 1.62
+   release2_sb_v = 1.62
+   valid2_v = 1.6241
+   code7_2_v = 1.62
+   code6_2_v = 0
+   valid_v = 1.62554
+   code7_v = 1.62
+   code6_v = 0
+   idd_mean = -1.08294e-05
+   s_fall_ns = 0.525
+   s_fall2_ns = 0.524
+   s_rise_ns = 6.189
+   nonoverlap_ns = 5.656
+   sb_skew_ns = 0.102
+   steer_first_ns = 3.559
+   steer_last_ns = 3.921
+   mdac_off_ns = 3.169
+   clr_end_ns = 31.862
+   strobe_start_ns = 32.159
+   load_start_ns = 31.904
+   load_end_ns = 56.52
+   window_start_ns = 57.029
+   idd_ua = 10.8294
+   reset_track_v = 1.61999
+   reset_steer_v = 0.000571573
+   release_track_v = 1.62
+   rest_track_v = 1.62
+   rest_steer_v = 2.09055e-05
+   failures: none
+
+``python3 tests/test_clkgen.py ff_1v62_125c build/crossings/clkgen/ff_1v62_125c`` ended with exit code 0.
+
+::
+
+   t1 = 1.1005e-06
+   t1_sa = 1.10088e-06
+   t1_sba = 1.10097e-06
+   t1_sb = 1.1043e-06
+   t1_sbb = 1.1043e-06
+   t1_drv = 1.10283e-06
+   t1_ina = 1.10266e-06
+   t1_clr = 1.12685e-06
+   t1_strobe = 1.12691e-06
+   t1_load_on = 1.12686e-06
+   t1_load = 1.14648e-06
+   t1_window = 1.14688e-06
+   t2 = 1.3005e-06
+   t2_sb = 1.30088e-06
+   t2_sbb = 1.30097e-06
+   t2_sa = 1.30428e-06
+   t2_sba = 1.30428e-06
+   t2_drv = 1.30292e-06
+   t2_csel = 1.30267e-06
+   t2_mdac = 1.30238e-06
+   t2_window = 1.34678e-06
+   strobe_idle_v = 0.00110717
+   strobe_idle9_v = 0.000866143
+   mdac_idle_v = 0.000526992
+   rest_a8_v = 1.62
+   rest_a9_v = 1.62
+   rest_b9_v = 1.62
+   rest_b0_v = 1.62
+   hold_b8_v = 1.25461e-06
+   rest_drva_v = 2.391e-05
+   rest_drvb_v = 1.24475e-06
+   rest_drvb0_v = 1.267e-06
+   reset_sa_v = 1.61999
+   reset_sb_v = 1.62
+   reset2_sa_v = 1.62
+   reset2_sb_v = 1.62
+   reset2_drva_v = 3.74494e-06
+   reset2_drvb_v = 1.24648e-06
+   reset2_ina_v = 2.97036e-06
+   reset2_toa_v = 0.000531617
+   reset2_tob_v = 0.00051274
+   release_sa_v = 1.62
+   release_sb_v = 1.62
+   release2_sa_v = 1.62
+   release2_sb_v = 1.62
+   valid2_v = 1.62473
+   code7_2_v = 1.62
+   code6_2_v = 0
+   valid_v = 1.62624
+   code7_v = 1.62
+   code6_v = 0
+   idd_mean = -1.45428e-05
+   s_fall_ns = 0.379
+   s_fall2_ns = 0.379
+   s_rise_ns = 3.803
+   nonoverlap_ns = 3.399
+   sb_skew_ns = 0.089
+   steer_first_ns = 2.16
+   steer_last_ns = 2.414
+   mdac_off_ns = 1.882
+   clr_end_ns = 26.351
+   strobe_start_ns = 26.412
+   load_start_ns = 26.362
+   load_end_ns = 45.98
+   window_start_ns = 46.282
+   idd_ua = 14.5428
+   reset_track_v = 1.61999
+   reset_steer_v = 0.000531617
+   release_track_v = 1.62
+   rest_track_v = 1.62
+   rest_steer_v = 2.391e-05
+   failures: none
+
+``python3 tests/test_clkgen.py ss_1v98_m40c build/crossings/clkgen/ss_1v98_m40c`` ended with exit code 0.
+
+::
+
+   t1 = 1.1005e-06
+   t1_sa = 1.10084e-06
+   t1_sba = 1.10094e-06
+   t1_sb = 1.10533e-06
+   t1_sbb = 1.10532e-06
+   t1_drv = 1.1033e-06
+   t1_ina = 1.10315e-06
+   t1_clr = 1.12581e-06
+   t1_strobe = 1.12604e-06
+   t1_load_on = 1.12587e-06
+   t1_load = 1.14389e-06
+   t1_window = 1.1443e-06
+   t2 = 1.3005e-06
+   t2_sb = 1.30084e-06
+   t2_sbb = 1.30093e-06
+   t2_sa = 1.30531e-06
+   t2_sba = 1.3053e-06
+   t2_drv = 1.30338e-06
+   t2_csel = 1.30315e-06
+   t2_mdac = 1.30285e-06
+   t2_window = 1.3443e-06
+   strobe_idle_v = 0.00112641
+   strobe_idle9_v = 0.00106119
+   mdac_idle_v = 0.000238907
+   rest_a8_v = 1.98001
+   rest_a9_v = 1.98
+   rest_b9_v = 1.98
+   rest_b0_v = 1.98
+   hold_b8_v = -5.77372e-07
+   rest_drva_v = 2.25685e-05
+   rest_drvb_v = 1.13275e-08
+   rest_drvb0_v = 1.291e-08
+   reset_sa_v = 1.97999
+   reset_sb_v = 1.97999
+   reset2_sa_v = 1.97999
+   reset2_sb_v = 1.97999
+   reset2_drva_v = 2.83754e-06
+   reset2_drvb_v = 9.43387e-09
+   reset2_ina_v = 1.05487e-06
+   reset2_toa_v = 0.000549359
+   reset2_tob_v = 0.000549375
+   release_sa_v = 1.98
+   release_sb_v = 1.98
+   release2_sa_v = 1.98
+   release2_sb_v = 1.98
+   valid2_v = 1.98581
+   code7_2_v = 1.98
+   code6_2_v = 0
+   valid_v = 1.98581
+   code7_v = 1.98
+   code6_v = 0
+   idd_mean = -1.22029e-05
+   s_fall_ns = 0.342
+   s_fall2_ns = 0.338
+   s_rise_ns = 4.83
+   nonoverlap_ns = 4.472
+   sb_skew_ns = 0.093
+   steer_first_ns = 2.644
+   steer_last_ns = 2.882
+   mdac_off_ns = 2.348
+   clr_end_ns = 25.309
+   strobe_start_ns = 25.542
+   load_start_ns = 25.371
+   load_end_ns = 43.389
+   window_start_ns = 43.794
+   idd_ua = 12.2029
+   reset_track_v = 1.97999
+   reset_steer_v = 0.000549375
+   release_track_v = 1.98
+   rest_track_v = 1.98
+   rest_steer_v = 2.25685e-05
+   failures: none
+
+``python3 tests/test_clkgen.py ss_1v98_125c build/crossings/clkgen/ss_1v98_125c`` ended with exit code 0.
+
+::
+
+   t1 = 1.1005e-06
+   t1_sa = 1.10087e-06
+   t1_sba = 1.10094e-06
+   t1_sb = 1.10586e-06
+   t1_sbb = 1.10587e-06
+   t1_drv = 1.10337e-06
+   t1_ina = 1.10325e-06
+   t1_clr = 1.12976e-06
+   t1_strobe = 1.12993e-06
+   t1_load_on = 1.12976e-06
+   t1_load = 1.15211e-06
+   t1_window = 1.15248e-06
+   t2 = 1.3005e-06
+   t2_sb = 1.30087e-06
+   t2_sbb = 1.30093e-06
+   t2_sa = 1.30582e-06
+   t2_sba = 1.30584e-06
+   t2_drv = 1.3035e-06
+   t2_csel = 1.30324e-06
+   t2_mdac = 1.30298e-06
+   t2_window = 1.35247e-06
+   strobe_idle_v = 0.000556254
+   strobe_idle9_v = 0.000951939
+   mdac_idle_v = 0.000652594
+   rest_a8_v = 1.98
+   rest_a9_v = 1.98
+   rest_b9_v = 1.98
+   rest_b0_v = 1.98
+   hold_b8_v = 3.72294e-08
+   rest_drva_v = 2.82498e-05
+   rest_drvb_v = 2.18511e-08
+   rest_drvb0_v = 2.43765e-08
+   reset_sa_v = 1.98
+   reset_sb_v = 1.98
+   reset2_sa_v = 1.97999
+   reset2_sb_v = 1.98
+   reset2_drva_v = 2.74451e-06
+   reset2_drvb_v = 2.71185e-08
+   reset2_ina_v = 1.81328e-06
+   reset2_toa_v = 0.00066558
+   reset2_tob_v = 0.000665872
+   release_sa_v = 1.98
+   release_sb_v = 1.98
+   release2_sa_v = 1.98
+   release2_sb_v = 1.98
+   valid2_v = 1.98498
+   code7_2_v = 1.98
+   code6_2_v = 0
+   valid_v = 1.98631
+   code7_v = 1.98
+   code6_v = 0
+   idd_mean = -1.97525e-05
+   s_fall_ns = 0.367
+   s_fall2_ns = 0.366
+   s_rise_ns = 5.358
+   nonoverlap_ns = 4.958
+   sb_skew_ns = 0.069
+   steer_first_ns = 2.742
+   steer_last_ns = 3
+   mdac_off_ns = 2.474
+   clr_end_ns = 29.262
+   strobe_start_ns = 29.425
+   load_start_ns = 29.263
+   load_end_ns = 51.605
+   window_start_ns = 51.974
+   idd_ua = 19.7524
+   reset_track_v = 1.97999
+   reset_steer_v = 0.000665872
+   release_track_v = 1.98
+   rest_track_v = 1.98
+   rest_steer_v = 2.82498e-05
+   failures: none
+
+``python3 tests/test_clkgen.py ss_rc_low build/crossings/clkgen/ss_rc_low`` ended with exit code 0.
+
+::
+
+   t1 = 1.1005e-06
+   t1_sa = 1.10105e-06
+   t1_sba = 1.10121e-06
+   t1_sb = 1.1049e-06
+   t1_sbb = 1.10486e-06
+   t1_drv = 1.10422e-06
+   t1_ina = 1.10393e-06
+   t1_clr = 1.12473e-06
+   t1_strobe = 1.12511e-06
+   t1_load_on = 1.12481e-06
+   t1_load = 1.14196e-06
+   t1_window = 1.14266e-06
+   t2 = 1.3005e-06
+   t2_sb = 1.30104e-06
+   t2_sbb = 1.3012e-06
+   t2_sa = 1.3049e-06
+   t2_sba = 1.30485e-06
+   t2_drv = 1.30434e-06
+   t2_csel = 1.30396e-06
+   t2_mdac = 1.30344e-06
+   t2_window = 1.34267e-06
+   strobe_idle_v = 0.000618493
+   strobe_idle9_v = 0.000620796
+   mdac_idle_v = 0.00030006
+   rest_a8_v = 1.62
+   rest_a9_v = 1.62
+   rest_b9_v = 1.62
+   rest_b0_v = 1.62
+   hold_b8_v = 1.54454e-06
+   rest_drva_v = 1.33368e-05
+   rest_drvb_v = 4.79519e-09
+   rest_drvb0_v = 4.8573e-09
+   reset_sa_v = 1.61999
+   reset_sb_v = 1.61999
+   reset2_sa_v = 1.62
+   reset2_sb_v = 1.62
+   reset2_drva_v = 2.56964e-06
+   reset2_drvb_v = 5.20857e-09
+   reset2_ina_v = 5.86323e-07
+   reset2_toa_v = 0.000377994
+   reset2_tob_v = 0.000378081
+   release_sa_v = 1.62
+   release_sb_v = 1.62
+   release2_sa_v = 1.62
+   release2_sb_v = 1.62
+   valid2_v = 1.6256
+   code7_2_v = 1.62
+   code6_2_v = 0
+   valid_v = 1.62646
+   code7_v = 1.62
+   code6_v = 0
+   idd_mean = -8.68411e-06
+   s_fall_ns = 0.547
+   s_fall2_ns = 0.54
+   s_rise_ns = 4.405
+   nonoverlap_ns = 3.856
+   sb_skew_ns = 0.167
+   steer_first_ns = 3.429
+   steer_last_ns = 3.844
+   mdac_off_ns = 2.936
+   clr_end_ns = 24.231
+   strobe_start_ns = 24.608
+   load_start_ns = 24.308
+   load_end_ns = 41.456
+   window_start_ns = 42.157
+   idd_ua = 8.68411
+   reset_track_v = 1.61999
+   reset_steer_v = 0.000378081
+   release_track_v = 1.62
+   rest_track_v = 1.62
+   rest_steer_v = 1.33368e-05
+   failures: none
+
+``python3 tests/test_clkgen.py ff_rc_high build/crossings/clkgen/ff_rc_high`` ended with exit code 0.
+
+::
+
+   t1 = 1.1005e-06
+   t1_sa = 1.10078e-06
+   t1_sba = 1.10085e-06
+   t1_sb = 1.10579e-06
+   t1_sbb = 1.10578e-06
+   t1_drv = 1.10304e-06
+   t1_ina = 1.1029e-06
+   t1_clr = 1.13006e-06
+   t1_strobe = 1.13017e-06
+   t1_load_on = 1.13008e-06
+   t1_load = 1.15266e-06
+   t1_window = 1.1528e-06
+   t2 = 1.3005e-06
+   t2_sb = 1.30078e-06
+   t2_sbb = 1.30085e-06
+   t2_sa = 1.30577e-06
+   t2_sba = 1.30576e-06
+   t2_drv = 1.30311e-06
+   t2_csel = 1.30292e-06
+   t2_mdac = 1.30269e-06
+   t2_window = 1.35299e-06
+   strobe_idle_v = 0.000822877
+   strobe_idle9_v = 0.00116353
+   mdac_idle_v = 0.00042722
+   rest_a8_v = 1.98
+   rest_a9_v = 1.98
+   rest_b9_v = 1.98
+   rest_b0_v = 1.98
+   hold_b8_v = 1.88581e-06
+   rest_drva_v = 3.49948e-05
+   rest_drvb_v = 1.77049e-06
+   rest_drvb0_v = 1.80026e-06
+   reset_sa_v = 1.97999
+   reset_sb_v = 1.97999
+   reset2_sa_v = 1.98
+   reset2_sb_v = 1.98
+   reset2_drva_v = 4.26247e-06
+   reset2_drvb_v = 1.77113e-06
+   reset2_ina_v = 3.62883e-06
+   reset2_toa_v = 0.000535246
+   reset2_tob_v = 0.000442528
+   release_sa_v = 1.98
+   release_sb_v = 1.98
+   release2_sa_v = 1.98
+   release2_sb_v = 1.98
+   valid2_v = 1.98154
+   code7_2_v = 1.98
+   code6_2_v = 0
+   valid_v = 1.98155
+   code7_v = 1.98
+   code6_v = 0
+   idd_mean = -4.16981e-05
+   s_fall_ns = 0.277
+   s_fall2_ns = 0.277
+   s_rise_ns = 5.287
+   nonoverlap_ns = 4.988
+   sb_skew_ns = 0.074
+   steer_first_ns = 2.4
+   steer_last_ns = 2.606
+   mdac_off_ns = 2.188
+   clr_end_ns = 29.554
+   strobe_start_ns = 29.665
+   load_start_ns = 29.576
+   load_end_ns = 52.16
+   window_start_ns = 52.303
+   idd_ua = 41.6981
+   reset_track_v = 1.97999
+   reset_steer_v = 0.000535246
+   release_track_v = 1.98
+   rest_track_v = 1.98
+   rest_steer_v = 3.49948e-05
+   failures: none
 

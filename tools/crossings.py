@@ -48,7 +48,7 @@ def run_clkgen(name):
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "tests/test_clkgen.py", name, str(folder)]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    return " ".join(command), result.returncode, result.stdout
+    return " ".join(["python3"] + command[1:]), result.returncode, result.stdout
 
 
 def main():
