@@ -5,7 +5,7 @@ module tb_kokiva_logic;
 
     localparam real FullScaleUa = 16.0;
     localparam real LsbUa       = 0.125;
-    localparam int  Cases       = 96;
+    localparam int  Cases       = 100;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -21,8 +21,8 @@ module tb_kokiva_logic;
     always #100 clk = ~clk;
 
     // inputs
-    // Code centres across full scale, then pairs 1/8 LSB either side of the first decision's
-    // thresholds (x = +/-4 uA) and of the transitions that the later digits decide.
+    // Code centres across full scale, pairs 1/8 LSB either side of the first decision's
+    // thresholds (x = +/-4 uA), a spread of codes, then both ends and both over-range clamps.
     real inputs [Cases];
 
     initial begin
@@ -32,8 +32,12 @@ module tb_kokiva_logic;
         inputs[65] = 4.0 + LsbUa / 8;
         inputs[66] = -4.0 - LsbUa / 8;
         inputs[67] = -4.0 + LsbUa / 8;
-        for (int i = 68; i < Cases; i++)
+        for (int i = 68; i < 96; i++)
             inputs[i] = -FullScaleUa + (9 * (i - 68) + 3.375) * LsbUa;
+        inputs[96] = -15.95;
+        inputs[97] = 15.95;
+        inputs[98] = -16.4;
+        inputs[99] = 16.4;
     end
 
     function automatic int ideal(real x);
