@@ -1,11 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "kokiva"))
-
-from logic import BenchError, read_figures  # noqa: E402
+from kokiva.logic import BenchError, read_figures
 
 
 def test_last_line_of_each_name_is_read():

@@ -295,6 +295,32 @@ def ramp_figures(image, folder, name, parameters):
     return code_density(run_model(image, folder, name, ramp_inputs(), static))
 
 
+def fit_parameters(header, netlist, folder):
+    """The model's parameters from the block decks at the corner that the header sets."""
+    deck = folder / "model_held.sp"
+    deck.write_text(held_deck(header, netlist))
+    cell = fit_cell(run_ngspice(deck, folder))
+    comparator = comparator_thresholds(header, netlist, folder)
+    full_scale_bench, full_scale = mdac_full_scale(header, netlist, folder)
+    noise_first, noise_later = sample_noise(header, netlist, folder)
+
+    # Both cells take the one fitted cell, and both comparator pairs cell A's thresholds.
+    parameters = {}
+    for name in "ab":
+        parameters.update({f"gain_{name}": cell["gain"], f"offset_{name}_ua": cell["offset_ua"],
+                           f"second_{name}": cell["second"], f"third_{name}": cell["third"]})
+    parameters.update({
+        "settled": cell["settled"], "noise_first_na": noise_first, "noise_na": noise_later,
+        "cm_to_diff": cell["cm_to_diff"],
+        "thr_hi_ua": comparator["thr_hi"], "thr_lo_ua": comparator["thr_lo"],
+        "mdac_fs_ua": full_scale, "seed": 1,
+    })
+    write_parameters(folder / "model_params.txt", parameters)
+    return {"parameters": parameters, "cell": cell, "comparator": comparator,
+            "full_scale_bench": full_scale_bench, "full_scale": full_scale,
+            "noise_first": noise_first, "noise_later": noise_later}
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -310,27 +336,11 @@ def main():
         return 1
 
     try:
-        # block decks at the corner
-        deck = folder / "model_held.sp"
-        deck.write_text(held_deck(header, netlist))
-        cell = fit_cell(run_ngspice(deck, folder))
-        comparator = comparator_thresholds(header, netlist, folder)
-        full_scale_bench, full_scale = mdac_full_scale(header, netlist, folder)
-        noise_first, noise_later = sample_noise(header, netlist, folder)
+        fitted = fit_parameters(header, netlist, folder)
+        parameters, cell, comparator = fitted["parameters"], fitted["cell"], fitted["comparator"]
+        full_scale_bench, full_scale = fitted["full_scale_bench"], fitted["full_scale"]
+        noise_first, noise_later = fitted["noise_first"], fitted["noise_later"]
         spice_cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-        # Both cells take the one fitted cell, and both comparator pairs cell A's thresholds.
-        parameters = {}
-        for name in "ab":
-            parameters.update({f"gain_{name}": cell["gain"], f"offset_{name}_ua": cell["offset_ua"],
-                               f"second_{name}": cell["second"], f"third_{name}": cell["third"]})
-        parameters.update({
-            "settled": cell["settled"], "noise_first_na": noise_first, "noise_na": noise_later,
-            "cm_to_diff": cell["cm_to_diff"],
-            "thr_hi_ua": comparator["thr_hi"], "thr_lo_ua": comparator["thr_lo"],
-            "mdac_fs_ua": full_scale, "seed": 1,
-        })
-        write_parameters(folder / "model_params.txt", parameters)
 
         # nominal converter
         image = compile_model(folder)
