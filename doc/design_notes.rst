@@ -328,15 +328,15 @@ Odd finger count in the planted fault.
   of 39.6 dB.
 
 DNL at 3 sigma of mismatch over the bound.
-  With both cells at 3 sigma of gain and offset (gain sigma 0.38, 0.44 and 0.59 % and offset sigma
-  0.42, 0.51 and 0.42 uA at tt, ss and ff, from memmatch in the clean-clone run of d3384fa) and the
-  thresholds 1.5 uA off, the worst DNL is 1.23, 1.21 and 2.11 LSB at tt, ss and ff, with 0, 2 and 3
-  missing codes. The worst cases have the two cells' gains off in opposite directions, so every second
-  residue is amplified by a gain near 2 (1 - 0.011) and the major transitions move by about 1 % of
-  half the scale. Over 30 fixed-seed converters the worst DNL is 0.63, 0.66 and 0.57 LSB and mean plus
-  3 sigma is 0.63, 0.81 and 0.66 LSB, with no missing code. This is not fixed. It is the same spread
-  as the mem_gain_match row, whose planned answer is a digital gain calibration through the redundant
-  digit.
+  With both cells at 3 sigma of gain and offset and the thresholds 1.5 uA off, the worst DNL is 1.20,
+  1.00 and 2.38 LSB at tt, ss and ff, with 0, 2 and 4 missing codes. The sigmas come from memmatch and
+  cmp on the extracted cell (gain 0.38, 0.44 and 0.67 %, offset 0.35, 0.42 and 0.39 uA). The worst
+  cases have the two cells' gains off in opposite directions, so every second residue is amplified by
+  a gain near 2 (1 - 0.013) and the major transitions move by about 1 % of half the scale. Over 30
+  fixed-seed converters the worst DNL is 0.66, 0.60 and 0.69 LSB and mean plus 3 sigma is 0.66, 0.73
+  and 0.77 LSB, with no missing code. With the schematic's sigmas (clean-clone run of d3384fa) the
+  same cases read 1.23, 1.21 and 2.11 LSB. This is not fixed. It is the same spread as the
+  mem_gain_match row, whose planned answer is a digital gain calibration through the redundant digit.
 
 Noise of one sample over its budget.
   The model draws 33.0, 27.9 and 32.1 nA rms for each sample from the other cell at tt, ss and ff

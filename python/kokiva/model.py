@@ -43,12 +43,12 @@ TONE_LENGTH = 4096
 TONE_CYCLES = 1967
 TONE_AMPLITUDE_UA = 15.5
 
-# Mismatch sigma per cell, from the clean-clone run of d3384fa on the schematic (memmatch and cmp,
-# 30 samples a corner, mean +/- 3 sigma ranges divided by six).
+# Mismatch sigma per cell, from memmatch and cmp on the extracted memory cell (signoff sim, 30
+# samples a corner, 2026-12-22)
 MISMATCH_SIGMA = {
-    "tt": {"gain": 0.00375, "offset_ua": 0.418, "thr_hi_ua": 0.303, "thr_lo_ua": 0.217},
-    "ss": {"gain": 0.00442, "offset_ua": 0.505, "thr_hi_ua": 0.333, "thr_lo_ua": 0.267},
-    "ff": {"gain": 0.00590, "offset_ua": 0.422, "thr_hi_ua": 0.267, "thr_lo_ua": 0.190},
+    "tt": {"gain": 0.00378, "offset_ua": 0.347, "thr_hi_ua": 0.237, "thr_lo_ua": 0.268},
+    "ss": {"gain": 0.00442, "offset_ua": 0.417, "thr_hi_ua": 0.293, "thr_lo_ua": 0.318},
+    "ff": {"gain": 0.00666, "offset_ua": 0.393, "thr_hi_ua": 0.210, "thr_lo_ua": 0.270},
 }
 THRESHOLD_PLACEMENT_UA = 1.5
 MONTE_CARLO_CONVERTERS = 30
