@@ -393,29 +393,37 @@ Converter benches at four times their CPU budget.
   in the swap. It was traced to the MDAC's digit latch instead (next entry).
 
 Digit latch flipped inside a long time step.
-  A two-frame copy of conv at tt (x = -14.97 and -12.97 uA, 5.6 us, every clock, comparator and
-  latch node saved) reads 9 and 25 with the default step control and with set xtrtol=2, and 154 and 25
-  with xtrtol=7. The 5 and 15 and the 32 and 22 of the entry above came from the schematic memory
-  cell. The first wrong digit is the first digit of the first frame (weight 64). The comparator
-  decided it the same way in both runs. dlo fell 26 to 27 ns after the rising edge with dhi low, and
-  cell A's copy-leg difference at the strobe was 716 mV in both (within 1 mV), against a threshold of
-  200 mV. No
-  edge of kok_clkgen moved by more than 1 ns between the runs, and every request flop captured its
-  input at all 28 register edges, so this is not a race in the swap. The digit was lost in the MDAC's
-  digit latches, two sky130_fd_sc_hd__dlxtp_1. Their inputs had been low for 19 ns when load fell at
-  44.8 ns, but with xtrtol=7 a single time step of 1 ns (the maxstep) spanned the whole 0.15 ns fall of
-  load, and both latches came out of that step high. The MDAC then added the full scale with the
-  wrong sign, the residue left the range and no later digit could bring it back.
+  A two-frame copy of conv at tt (x = -14.97 and -12.97 uA, 5.6 us, every clock, comparator and latch
+  node saved) reads 9 and 25 with the default step control and with set xtrtol=2, and 154 and 25 with
+  xtrtol=7. The 5 and 15 and the 32 and 22 of the entry above came from an earlier netlist, before the
+  rest cycles, the MDAC clamp and the extracted memory cell. The first wrong digit is the first digit of
+  the first frame (weight 64). The comparator decided it the same way in both runs. dlo fell 26 to 27 ns
+  after the rising edge with dhi low, and cell A's copy-leg difference at the strobe was 716 mV in both
+  (within 1 mV), against a threshold of 200 mV. No edge of kok_clkgen moved by more than 1 ns between
+  the runs, and every request flop captured its input at all 28 register edges, so this is not a race in
+  the swap. The digit was lost in the MDAC's digit latches, two sky130_fd_sc_hd__dlxtp_1. Their inputs
+  had been low for 19 ns when load fell at 44.8 ns, but with xtrtol=7 a single time step of 1 ns (the
+  maxstep) spanned the whole 0.15 ns fall of load, and both latches came out of that step high. The MDAC
+  then added the full scale with the wrong sign, the residue left the range and no later digit could
+  bring it back.
 
   We take this as a simulation artefact and not a fault of the circuit. The latch's inner nodes carry
-  only gate capacitance, about 1 fF, so a full swing moves less charge than ngspice's chgtol of 10 fC
-  and the truncation-error control never shortens the step for them. The default run shows the same
-  fault where it does no harm. In cycles 1 and 4 the low latch's storage node fell from 1.80 to
+  little more than gate capacitance, about 2 fF, so a full swing moves less charge than ngspice's chgtol
+  of 10 fC and the truncation-error control never shortens the step for them. The default run shows the
+  same fault where it does no harm. In cycles 1 and 4 the low latch's storage node fell from 1.80 to
   0.19 V in one step of 0.28 ns while its gate and input were static, 1 ns before load opened it and
   rewrote it. With option chgtol=1e-16 the default run has no such flip and reads 9 and 25, but takes
-  448 CPU-s against 194 to 237. With chgtol=1e-16 and xtrtol=7 it reads 9 and 25 in 145 CPU-s, with
-  one flip left on a closed latch (cycle 8 of the first frame, 25 ns after the edge, harmless). Times
-  are user CPU of single-thread runs beside other simulations.
+  448 CPU-s against 194 to 237. With chgtol=1e-16 and xtrtol=7 it reads 9 and 25 in 145 CPU-s, with one
+  flip left on a closed latch (cycle 8 of the first frame, 25 ns after the edge, harmless). Times are
+  user CPU of single-thread runs beside other simulations.
+
+  The whole conv deck at tt with chgtol=1e-16 and xtrtol=7 took 1140 CPU-s against 1431 with the deck's
+  own options, but frame 13 read 199 for 200. A copy with the latch nodes saved showed why. In three of
+  the 320 latch closes a latch ended opposite to its input (frame 11 cycle 1, frame 12 cycle 9 and frame
+  13 cycle 7). The redundancy absorbed the first, the sequencer does not read cycle 9, and the third
+  turned a digit of frame 13 into -1. So conv keeps its options. We expect a looser step control to be
+  safe only once the kit cells carry their wiring capacitance, which the schematic cells of the kit do
+  not (not tried).
 
 topshift spent a warm-up frame.
   The topshift deck converted a warm-up frame after reset before its two frames at 1.62 V, from before
