@@ -421,9 +421,11 @@ Digit latch flipped inside a long time step.
   own options, but frame 13 read 199 for 200. A copy with the latch nodes saved showed why. In three of
   the 320 latch closes a latch ended opposite to its input (frame 11 cycle 1, frame 12 cycle 9 and frame
   13 cycle 7). The redundancy absorbed the first, the sequencer does not read cycle 9, and the third
-  turned a digit of frame 13 into -1. So conv keeps its options. We expect a looser step control to be
-  safe only once the kit cells carry their wiring capacitance, which the schematic cells of the kit do
-  not (not tried).
+  turned a digit of frame 13 into -1. The same copy with the deck's own options (1190 CPU-s, the same
+  sixteen codes) had no latch closing against its input, but 20 flips of a closed latch, every one 25 ns
+  after a rising edge, where the MDAC window is shut and load rewrites the latch 1 ns later. So conv
+  keeps its options. We expect a looser step control to be safe only once the kit cells carry their
+  wiring capacitance, which the schematic cells of the kit do not (not tried).
 
 topshift spent a warm-up frame.
   The topshift deck converted a warm-up frame after reset before its two frames at 1.62 V, from before
