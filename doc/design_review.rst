@@ -55,12 +55,13 @@ First review
      - moderate
      - A mid-cycle strobe on the tracking cell spends 2.4 uA of redundancy on a 240 kHz full-scale tone.
      - The comparator decides on the holding cell after the swap.
-     - ``codes``; model SNDR (pending).
+     - ``codes``; ``sndr`` from the model bench (47.3 to 47.8 dB at tt, ss, ff).
    * - F7
      - moderate
      - Counting only kT/C leaves the J sources and the holding cell's output devices out of the noise.
      - Noise budget of 25 nA rms over every device at the sampling node at 125 C.
-     - Memory-cell ``.noise`` in the model bench (pending).
+     - Memory-cell ``.noise`` in the model bench (``model.noise_na``, 28 to 33 nA a sample, over the
+       25 nA budget and listed in ``signoff/pending``; ``sndr`` is met with it).
    * - F8
      - moderate
      - Settling budgets set at ss miss at ff 125 C, where mobility is lowest.
@@ -113,7 +114,8 @@ Second review
      - Memory-cell offset is not cancelled (the output comes from the memory device and a cross copy),
        and no bench runs memory mismatch.
      - A fixed-seed DC mismatch deck of ``kok_mem`` whose offset and gain spread feed the model.
-     - ``memmatch`` (own rows ``mem_offset`` and ``mem_gain_match``); the model is pending.
+     - ``memmatch`` (own rows ``mem_offset`` and ``mem_gain_match``), whose sigmas set the model bench's
+       mismatch cases (own rows ``dnl_3sigma``, ``dnl_mc_3sigma`` and the like).
    * - R3
      - serious
      - A start-up bench that only checks that nodes stop moving passes a converter stuck in a dead state.
@@ -164,7 +166,7 @@ worked through a cycle-by-cycle model of the conversion, which added M1 to M4.
        at the memory geometry. Offset and gain still miss their rows and are pending with their best
        figures.
      - ``memmatch`` with 30 samples at tt, ss, ff (own rows ``mem_offset`` and ``mem_gain_match``); the
-       model's DNL at the 3-sigma cell (pending with the model).
+       model's DNL at the 3-sigma cells (own row ``dnl_3sigma``, missed and listed).
    * - V3
      - serious
      - At ss, 1.62 V, 125 C the comparator copy's cascode was in triode, the copy read 11 % low and the
@@ -214,7 +216,8 @@ worked through a cycle-by-cycle model of the conversion, which added M1 to M4.
      - Both cells +1.05 % with thresholds at +5.2 and -5.4 uA give DNL 1.26 LSB, because at +/-FS/3 the
        residue cycles between the thresholds and digit errors add.
      - Gain budget of 0.6 % per cell at 3 sigma, derived with the thresholds anywhere within 1.5 uA.
-     - ``mem_gain_match``; the model's DNL at the worst threshold placement (pending with the model).
+     - ``mem_gain_match``; the model's DNL with both cells at 3 sigma and the thresholds 1.5 uA off
+       (own row ``dnl_3sigma``, missed and listed).
    * - M2
      - serious
      - Cell A +0.86 % and cell B -1.24 % (mismatch plus a common -0.19 %) give DNL 0.79 LSB.
@@ -230,8 +233,8 @@ worked through a cycle-by-cycle model of the conversion, which added M1 to M4.
      - 0.6 % at 3 sigma by area alone needs about 800 um2 memory devices, too slow to settle at 5 MHz.
      - Size for the best DNL yield within settling and power, and report the yield; a digital gain
        calibration through the redundant digit is the route to full yield.
-     - ``memmatch`` reports the gain spread; the DNL yield over Monte Carlo converters comes with the
-       model (pending).
+     - ``memmatch`` reports the gain spread; the model bench prints the DNL of 30 Monte Carlo converters
+       (own rows ``dnl_mc_worst``, ``dnl_mc_3sigma`` and ``mc_missing_codes``).
 
 Open questions from the first review (not shown as failures): what an asynchronous reset does inside the
 clock generator's non-overlap window, and whether the CMFB loop stays closed in hold. The clock generator
