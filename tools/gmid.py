@@ -72,7 +72,7 @@ def main():
     parser.add_argument("--out", default="doc/gmid")
     parser.add_argument("--corners", default="tt:27,ss:-40,ff:125")
     args = parser.parse_args()
-    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    lib = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     Path(args.out).mkdir(parents=True, exist_ok=True)
     for pair in args.corners.split(","):
         corner, temp = pair.split(":")
