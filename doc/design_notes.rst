@@ -349,6 +349,13 @@ Noise of one sample over its budget.
 Converter and benches
 ---------------------
 
+Sequencer image not found in a checkout with capitals.
+  In a clone under a folder named with capitals, the clock generator's edge-order test read no edges,
+  because Icarus could not open the sequencer's image (``Unable to open input file``). ngspice
+  lowercases the d_cosim argument, path included. The test and the command testbenches (conv,
+  topshift) now copy the image into their run folder and name it by a relative path, as signoff does
+  for the deck testbenches.
+
 First conversion after reset.
   The operating point left the floating memory gates near 0 V (49 mV at tt). When cell A first sampled,
   its gate shared charge with the regulated diode's gate, the diode turned off and the input node rose to

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -61,7 +62,11 @@ def header(corner):
 def run_deck(corner, workdir):
     """Run the deck at one corner and return its printed figures."""
     subprocess.run(["make", "-s", "-C", str(ROOT / "rtl")], check=True)
-    body = DECK.read_text().replace("$ROOT", str(ROOT))
+
+    # ngspice lowercases the d_cosim argument, so the image is copied beside the deck
+    shutil.copy(ROOT / "build" / "rtl" / "kokiva_seq.vvp", pathlib.Path(workdir) / "kokiva_seq.vvp")
+    body = DECK.read_text().replace("$ROOT/build/rtl/kokiva_seq.vvp", "./kokiva_seq.vvp")
+    body = body.replace("$ROOT", str(ROOT))
     body = body.split("\n", 1)[1]
     deck = pathlib.Path(workdir) / f"clkgen_timing_{corner}.sp"
     deck.write_text(header(corner) + ".option num_threads=1\n" + body)

@@ -9,7 +9,7 @@ from kokiva.conv_codes import (CONVERSIONS, MeasurementError, conversions, ideal
 from kokiva.linearity import LinearityError
 from kokiva.model import FitError, compile_model, fit_parameters, run_model
 from kokiva.thresholds import RecordError
-from kokiva.topshift import body, run_ngspice
+from kokiva.topshift import body, local_top, run_ngspice
 
 
 def agreement(transistor_codes, model_codes):
@@ -31,8 +31,7 @@ def main():
 
     try:
         # transistors
-        top = (root / "netlist/kokiva.spice").read_text().replace("$ROOT", str(root))
-        (folder / "kokiva.spice").write_text(top)
+        local_top(root, folder)
         deck = folder / "run.sp"
         deck.write_text("* conv: sixteen DC inputs across full scale\n" + header + f".include {netlist}\n"
                         + ".include kokiva.spice\n" + body(root / "benches/conv.sp", root))

@@ -3,6 +3,7 @@
 runs the converter frames and reads the transition from the comparator inputs."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -10,6 +11,7 @@ from pathlib import Path
 
 from kokiva.conv_codes import MeasurementError, read_table
 
+SEQUENCER_IMAGE = "build/rtl/kokiva_seq.vvp"
 SUPPLIES = (1.62, 1.98)
 # frames 0 and 1 run at 1.62 V, frame 2 ramps, frames 3 and 4 run at 1.98 V
 FRAMES = {1.62: (0, 1), 1.98: (3, 4)}
@@ -149,6 +151,17 @@ def body(path, root):
     return "\n".join(kept).replace("$ROOT", str(root)) + "\n"
 
 
+def local_top(root, folder):
+    """netlist/kokiva.spice written into a run folder, with the sequencer's image copied beside it.
+    ngspice lowercases the d_cosim argument, so the image is named by a path relative to the run."""
+    shutil.copy(root / SEQUENCER_IMAGE, folder / "kokiva_seq.vvp")
+    text = (root / "netlist/kokiva.spice").read_text()
+    if f"$ROOT/{SEQUENCER_IMAGE}" not in text:
+        raise MeasurementError(f"netlist/kokiva.spice does not name $ROOT/{SEQUENCER_IMAGE}")
+    text = text.replace(f"$ROOT/{SEQUENCER_IMAGE}", "./kokiva_seq.vvp").replace("$ROOT", str(root))
+    (folder / "kokiva.spice").write_text(text)
+
+
 def run_ngspice(deck, folder):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -182,8 +195,7 @@ def main():
             print(f"expected_{int(supply * 100)}_ua = {transition_ua(full_scale):.4f}")
 
         # converter frames at both supplies in one run
-        top = (root / "netlist/kokiva.spice").read_text().replace("$ROOT", str(root))
-        (folder / "kokiva.spice").write_text(top)
+        local_top(root, folder)
         frames = body(root / "benches/topshift.sp", root)
         parameters = (f".param x_low_1={placed[1.62][0]:.5f} x_low_2={placed[1.62][1]:.5f}"
                       f" x_high_1={placed[1.98][0]:.5f} x_high_2={placed[1.98][1]:.5f}")
