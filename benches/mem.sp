@@ -134,6 +134,7 @@ save i(vap) i(van) i(vlap) i(vlan) i(vdda) v(s_a) v(xa.gp) v(thr_g) v(thr_s)
 tran 0.5n 8u 0 1n
 
 * held output of A in the last 25 ns of its hold, frames 2 to 19
+* Each frame's signed error also goes to mem_held.txt for the datasheet's plot (make plots).
 * The held output is the differential part (I(outp) - I(outn))/2 against 2x, since the next cell's
 * CMFB takes out the common part. The common part is printed on its own as held_cm_na.
 let xs = (vector(18) - 8) * 2u
@@ -146,6 +147,7 @@ let outn = vector(18)
 let copyp = vector(18)
 let copyn = vector(18)
 let k = 0
+echo frame x_ua icm_ua held_err_na > mem_held.txt
 while k < 18
   let t1 = 400n * (k + 2) + 370n
   let t2 = t1 + 25n
@@ -160,6 +162,13 @@ while k < 18
   let err = abs((heldp - heldn) / 2 - 2 * xs[k])
   let cm = abs((heldp + heldn) / 2)
   let copy_cm = abs((legp + legn) / 2)
+  let x_ua = xs[k] * 1e6
+  let icm_ua = 0
+  if k = 17
+    let icm_ua = 4
+  end
+  let frame_err_na = ((heldp - heldn) / 2 - 2 * xs[k]) * 1e9
+  echo $&k $&x_ua $&icm_ua $&frame_err_na >> mem_held.txt
   if err > worst
     let worst = err
   end
