@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl flow layout pex gmid check test signoff convert crossings clean
+.PHONY: all rtl flow layout pex gmid check test signoff convert crossings plots clean
 
 all: rtl layout pex
 
@@ -56,6 +56,17 @@ convert: all
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# the datasheet's curves: the model at tt, mem at tt, cmp's mismatch samples at tt, ss and ff
+# (about 20 minutes), then doc/plot_*.png from their run folders. signoff sim exits 1 when a row
+# is missed (the model's dnl_3sigma at tt is), so its status is ignored here. The folders are
+# emptied first, and tools/plots.py fails on any file that a run did not leave.
+plots: all
+	rm -rf build/plots
+	-$(SIGNOFF) sim signoff/kokiva.toml model --corner tt -j 1 --out build/plots/model
+	-$(SIGNOFF) sim signoff/kokiva.toml mem --corner tt -j 1 --out build/plots/mem
+	-$(SIGNOFF) sim signoff/kokiva.toml cmp --corner tt,ss,ff -j 2 --out build/plots/cmp
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build

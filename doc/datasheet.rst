@@ -44,6 +44,49 @@ For example, x = +10 uA gives 208 and x = -15 uA gives 8. While ``rst_n`` is low
 to the first frame, both cells track with their outputs in the dumps, so the memory gates leave reset
 charged and the first code after reset is valid.
 
+The curves below come from the real-number model (``model/kokiva_model.sv``), whose parameters the
+model bench fits at the corner from decks of the extracted kok_mem and of the kok_cmp, kok_mdac and
+kok_bias schematics. The ramp runs without noise, at 32 conversions an LSB and 4.5 uA past both ends,
+because noise would dither the histogram and hide a missing code. The tone carries the sampling noise
+that ``benches/model_noise.sp`` estimates by a .noise analysis of the memory cell.
+
+.. figure:: plot_transfer.png
+   :alt: Model transfer at tt, with DNL and INL against code
+   :width: 80 %
+
+   Model transfer at tt, with DNL and INL from ``python/kokiva/linearity.py`` (worst DNL -0.03 LSB,
+   worst INL +0.07 LSB, no missing code). Run ``signoff sim signoff/kokiva.toml model --corner tt``
+   on 2026-12-22 at revision f075fa3, drawn by ``tools/plots.py`` (``make plots``).
+
+.. figure:: plot_spectrum.png
+   :alt: Spectrum of the model's coherent tone at tt
+   :width: 80 %
+
+   Spectrum of a 15.5 uA tone of 1967 cycles in 4096 conversions (240.11 kHz) in the model at tt,
+   with no window. Bin 0 holds the mean code less 127.5. The SNDR is 47.3 dB, and its noise is an
+   estimate from .noise, not a transient noise simulation. Same model run as above, drawn by
+   ``tools/plots.py`` (``make plots``).
+
+Comparator thresholds
+---------------------
+
+The comparator pair decides each digit on the holding cell's copy, at +4 uA (thr_hi) and -4 uA
+(thr_lo) referred to x. Each threshold may lie from 2.5 to 5.5 uA and from -5.5 to -2.5 uA. The cmp
+bench finds a threshold by bisection in 62 nA steps, once with the other cell's residue on either side
+of it, and reports the one farther from nominal. Over 30 mismatch samples a corner, mean +/- 3 sigma
+of thr_hi spans 3.25..4.67 uA at tt, 3.18..4.93 uA at ss and 2.92..4.18 uA at ff, and that of thr_lo
+spans -4.81..-3.20, -5.04..-3.14 and -4.47..-2.85 uA.
+
+.. figure:: plot_thresholds.png
+   :alt: thr_hi and thr_lo of 30 mismatch samples at tt, ss and ff, with their limits
+   :width: 80 %
+
+   Thresholds of 30 mismatch samples a corner, with mean +/- 3 sigma beside each corner and the
+   limits dashed. The 62 nA steps of the bisection show as rows of equal values. Run
+   ``signoff sim signoff/kokiva.toml cmp --corner tt,ss,ff -j 2`` on 2026-12-22 at revision f075fa3,
+   with kok_cmp from its schematic and kok_mem from its extraction, drawn by ``tools/plots.py``
+   (``make plots``).
+
 Ports
 -----
 
@@ -134,6 +177,20 @@ mirrored against their partners about a vss shield, so common nets couple to bot
        frame within 26 nA (not met, listed in ``signoff/pending``)
    * - ports
      - vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb, labelled on met3
+
+The converter's benches run the extraction with its fingers merged (``make pex``). In the mem bench
+at tt its held output (I(outp) - I(outn))/2, averaged over the last 25 ns of each hold, stays within
+15 nA of 2x from -16 to +16 uA. The worst case is 25.2 nA, at x = +16 uA with a common-mode input
+of +4 uA.
+
+.. figure:: plot_held_error.png
+   :alt: Held-output error of the extracted kok_mem against x at tt, with the 60 nA limit
+   :width: 80 %
+
+   Held-output error of the extracted kok_mem at tt, one point a 400 ns frame, with the 60 nA
+   limit dashed. Run ``signoff sim signoff/kokiva.toml mem --corner tt`` on 2026-12-22 at revision
+   ab347cb, whose deck writes each frame's error to ``mem_held.txt``, drawn by ``tools/plots.py``
+   (``make plots``).
 
 Sequencer layout
 ----------------

@@ -181,6 +181,7 @@ comparison was made after the clean-clone run, so that run's startup times are a
 | `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling, over-range recovery; the drivers of the command testbenches cmp, stab (loop probes) and topshift |
 | `tools/gmid.py` | generator of the gm/ID tables in `doc/gmid/` (ngspice DC sweeps of the kit's models) |
 | `tools/crossings.py` | generator of `doc/crossings.rst`, with the crossing corners in `tools/crossings.toml` |
+| `tools/plots.py` | generator of the datasheet's curves `doc/plot_*.png` from the runs of `make plots` in `build/plots/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | pytest tests, `cases/` (own test inputs and decks), `faults/` (planted bugs) |
 | `doc/` | datasheet, design review, design notes, crossings |
