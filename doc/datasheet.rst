@@ -101,7 +101,7 @@ Ports
      - 1.62 to 1.98 V
    * - iinp, iinn
      - current in
-     - Icm + x and Icm - x into the IP, |x| up to 16 uA, |Icm| up to 4 uA; the pins sit near VX
+     - Icm + x and Icm - x into the IP, x within +/-16 uA, Icm within +/-4 uA; the pins sit near VX
    * - iref
      - current in
      - 8 uA reference, sunk by the bias tree
@@ -165,7 +165,7 @@ mirrored against their partners about a vss shield, so common nets couple to bot
      - 249.8 x 388.9 um (97,127 um2)
    * - devices
      - 93 in the netlist (83 MOS, 10 MIM), drawn as 196 transistor cells (24 of them dummies) and
-       extracted as 405 fingers
+       extracted as 405 fingers, merged into 85 multi-finger transistors for simulation
    * - DRC (KLayout deck and Magic full rules)
      - no errors
    * - LVS (netgen)
@@ -173,8 +173,8 @@ mirrored against their partners about a vss shield, so common nets couple to bot
    * - wiring capacitance (C-only extraction, sum over nets)
      - 10,509 fF
    * - held output error, extracted, mem bench (limit 60 nA)
-     - 127.8 nA at tt, 61.4 nA at ss, 242.0 nA at ff, all on the first measured frame; every later
-       frame within 26 nA (not met, listed in ``signoff/pending``)
+     - 25.2 nA at tt, 26.0 nA at ss, 31.8 nA at ff (``signoff sim signoff/kok_mem.toml mem``, one run a
+       corner, 2026-12-22), at most 55.5 nA at the crossings (``make crossings``)
    * - ports
      - vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb, labelled on met3
 
