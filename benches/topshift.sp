@@ -42,6 +42,9 @@ set num_threads=1
 option klu
 * reltol 1e-3 moved the shift by 0.02 nA against 1e-4 on the same inputs (tt, -40 C) in 60 % of the time
 option reltol=1e-3
+* The MDAC's digit latches hold about 2 fF inside, under the default chgtol of 10 fC, so the step
+* control passed over them and a latch could flip within one step (223 and 239 for 255 at ff, -40 C).
+option chgtol=1e-16
 save v(vdd) v(vx) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.cpa_p) v(xdut.cpa_n) v(xdut.cpb_p) v(xdut.cpb_n) v(xdut.xcmp.ra) v(xdut.xcmp.rb)
 * Keep the 1 ns maxstep. Without it the last frame (16.02 uA at 1.98 V, tt, -40 C) converted to 223 for 255.

@@ -63,6 +63,16 @@ def test_ramp_short_of_an_end_fails():
         code_density(ramp(counts))
 
 
+@pytest.mark.parametrize("end", [0, 255])
+def test_unreached_end_is_missing_when_the_ramp_overdrives(end):
+    counts = uniform_counts()
+    counts[end] = 0
+    counts[128] = 0
+    figures = code_density(ramp(counts), unreached_end_missing=True)
+    assert figures["missing"] == sorted([end, 128])
+    assert len(figures["dnl"]) == 254
+
+
 @pytest.mark.parametrize("values", [[0.5, -0.8], [-0.8, 0.5]])
 def test_worst_keeps_sign_in_either_order(values):
     assert worst(values) == -0.8

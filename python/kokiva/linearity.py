@@ -40,11 +40,13 @@ def worst(values):
     return max(values, key=abs)
 
 
-def code_density(codes, bits=BITS):
+def code_density(codes, bits=BITS, unreached_end_missing=False):
     """DNL and INL in LSB of codes 1 .. 2^bits - 2 from the histogram of a ramp that overdrives both ends.
 
     The end codes 0 and 2^bits - 1 collect the overdrive, so they are left out of the average and
-    of the figures, and both must be hit or the ramp did not cover the range.
+    of the figures. An end code that is never hit fails the measurement, because the ramp did not
+    cover the range, unless the caller knows its ramp overdrives both ends and passes
+    unreached_end_missing: the end code is then listed as missing.
     """
     codes = np.asarray(codes)
     if codes.size == 0:
@@ -53,14 +55,15 @@ def code_density(codes, bits=BITS):
         raise LinearityError(f"codes outside 0..{(1 << bits) - 1}")
     top = (1 << bits) - 1
     counts = np.bincount(codes, minlength=1 << bits)
-    if counts[0] == 0 or counts[top] == 0:
+    unreached = [code for code in (0, top) if counts[code] == 0]
+    if unreached and not unreached_end_missing:
         raise LinearityError(f"the ramp does not reach both end codes (0: {counts[0]}, {top}: {counts[top]})")
     inner = counts[1:top].astype(float)
     average = inner.mean()
     dnl = inner / average - 1.0
     # INL at the transitions 1 .. 2^bits - 1, where transition k leaves code k - 1
     inl = np.concatenate(([0.0], np.cumsum(dnl)))
-    missing = [int(code) for code in np.nonzero(counts[1:top] == 0)[0] + 1]
+    missing = sorted(unreached + [int(code) for code in np.nonzero(counts[1:top] == 0)[0] + 1])
     return {
         "codes": np.arange(1, top),
         "dnl": dnl,

@@ -292,7 +292,10 @@ def ramp_figures(image, folder, name, parameters):
     """Code density of a noise-free ramp. The static figures are taken without noise, which would
     dither the histogram and hide a missing code."""
     static = dict(parameters, noise_first_na=0.0, noise_na=0.0)
-    return code_density(run_model(image, folder, name, ramp_inputs(), static))
+
+    # The ramp runs RAMP_OVERDRIVE_UA past both ends, so an end code it never hits is one that
+    # the converter cannot give, and it counts as missing.
+    return code_density(run_model(image, folder, name, ramp_inputs(), static), unreached_end_missing=True)
 
 
 def fit_parameters(header, netlist, folder):

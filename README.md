@@ -89,7 +89,8 @@ cases and the test or run that covers each are in the Design review document in 
 ## Running it
 
 The converter's main job, one conversion run at typical (sixteen inputs across full scale and their
-codes, printed as `code_fNN` against `ideal_fNN`):
+codes on transistors, printed as `code_fNN` against `ideal_fNN`, with the model's `model_fNN` at the
+same inputs):
 
     make convert
 
@@ -98,15 +99,17 @@ The project's tests (the Python and RTL tests, then `signoff run` whole on every
 
     make test
 
-Each block's shortest testbench at the crossings of the process, supply, temperature and passive
-ranges, outside CI (writes `doc/crossings.rst`):
-
-    make crossings
+Other targets, outside CI: `make crossings` runs each block's shortest testbench at the crossings of
+the process, supply, temperature and passive ranges (writes `doc/crossings.rst`), `make plots` runs
+the model, mem and cmp testbenches and draws the datasheet's curves, and `make flow` routes the
+sequencer alone. `make layout` and `make pex` draw kok_mem and extract it, and `make test` runs them
+first.
 
 All of them need the tools installed on this kind of machine: ngspice 45 with XSPICE and `ivlng`, Icarus
-Verilog 13, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and
-`signoff`. `.ci/run` installs the Python packages and runs `make test`. Every package that the
-project uses was served by its registry, so none was replaced.
+Verilog 13, Magic, Netgen, KLayout, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts
+under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib, pytest and
+gdstk, and `signoff`. `.ci/run` installs the Python packages, checks for the tools and runs
+`make test`. Every package that the project uses was served by its registry, so none was replaced.
 
 ## Sign-off
 
@@ -175,13 +178,16 @@ comparison was made after the clean-clone run, so that run's startup times are a
 | Path | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block; `kokiva.spice` wires them and holds the sequencer's d_cosim instance |
+| `layout/kok_mem.py` | the memory cell drawn with gdstk over the kit's Magic generators (`make layout`), also writes `doc/kok_mem_layout.png` |
 | `rtl/` | `kokiva_seq.sv`, the sequencer with redundant-digit correction, and its Makefile |
+| `model/` | `kokiva_model.sv`, the real-number model around the unchanged sequencer, and its stimulus testbench |
 | `flow/` | the sequencer's ORFS design files (sky130hd) and `run.py`, which routes it and prints its slack, violations and power |
-| `benches/` | ngspice decks: conv, mem, memmatch, cmp, mdac, topshift, stab, startup, overrange |
-| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling, over-range recovery; the drivers of the command testbenches cmp, stab (loop probes) and topshift |
+| `benches/` | ngspice decks: conv, mem, memmatch, cmp, mdac, topshift, stab, startup, overrange, and the model's noise deck |
+| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling, over-range recovery, DNL, INL and SNDR; the drivers of the command testbenches conv, cmp, stab, topshift, model and logic |
+| `tools/merge_fingers.py` | merges the extracted cell's fingers into multi-finger transistors (`make pex`) |
 | `tools/gmid.py` | generator of the gm/ID tables in `doc/gmid/` (ngspice DC sweeps of the kit's models) |
 | `tools/crossings.py` | generator of `doc/crossings.rst`, with the crossing corners in `tools/crossings.toml` |
 | `tools/plots.py` | generator of the datasheet's curves `doc/plot_*.png` from the runs of `make plots` in `build/plots/` |
-| `signoff/` | configuration, locked limits, pending list |
-| `tests/` | pytest tests, `cases/` (own test inputs and decks), `faults/` (planted bugs) |
-| `doc/` | datasheet, design review, design notes, crossings |
+| `signoff/` | configurations (`kokiva.toml` for the converter, `kok_mem.toml` for the drawn cell), locked limits, pending list |
+| `tests/` | pytest tests, `cases/` (own test inputs, decks and logic testbenches), `faults/` (planted bugs) |
+| `doc/` | datasheet, design review, design notes, crossings, plots |
