@@ -521,6 +521,29 @@ Digit latch flipped inside a long time step.
   keeps its options. We expect a looser step control to be safe only once the kit cells carry their
   wiring capacitance, which the schematic cells of the kit do not (not tried).
 
+Digit latch flip in topshift at ff, -40 C.
+  In the clean-clone run of c183929 the topshift testbench at ff, -40 C read 223 and 239 for 255 in
+  its two frames at 1.98 V (the last residue 33 uA out of range), so it found no frame near the top
+  transition and failed. It is the latch flip of the entry above, at the corner where the logic is
+  fastest. With option chgtol=1e-16 in the deck the same run reads 255 in all four frames and a shift
+  of 33.09 nA in 14 min (``signoff sim signoff/kokiva.toml topshift --corner ff --at temp=-40``), so
+  topshift now runs at that chgtol. conv, startup and overrange keep their options, because none of
+  them runs at ff and -40 C and their codes are right in every run so far.
+
+Over-range recovery at ff on the extracted cell.
+  With kok_mem extracted, overrange reads 3 LSB at ff (11 for 8 after a +24 uA frame, 245 for 248
+  after a -24 uA frame) and 1 LSB at tt and ss, in the clean-clone run of c183929. The schematic read
+  1 LSB at ff. chgtol=1e-16 gives the same codes, so it is the circuit. We expect the wiring on the
+  compensation and cross-mirror nodes to slow the cells' recovery from the railed state of the
+  over-range frame, as on the first frame after start-up. Not traced yet, listed in the pending list.
+
+Model bench stopped by the planted mirror slip.
+  Under the planted fault that narrows XQON1, the model bench at ff stopped with "the ramp does not
+  reach both end codes", so the fault check counted no catch. The gain error of -3.8 % and 2.1 uA of
+  offset keep the converter from code 0 even 4.5 uA past full scale. The ramp overdrives both ends by
+  construction, so the model bench now counts an end code that it never hits as a missing code. Under
+  the fault the bench at ff then reads 3 missing codes, a DNL of 1 LSB and 33.9 dB SNDR.
+
 topshift spent a warm-up frame.
   The topshift deck converted a warm-up frame after reset before its two frames at 1.62 V, from before
   the reset fix of the memory gates. Without it the run is 11.6 us instead of 13.6 us. At tt, -40 C
