@@ -33,58 +33,71 @@ The Kokiva datasheet (in `doc/`) describes its operation, transfer, timing and p
 
 ## Results
 
-Unless a line says otherwise, every figure below comes from one `make test` on a clean clone (`signoff run
-signoff/kokiva.toml`, 2026-12-22, revision d3384fa, 70 minutes of wall time), on the schematic netlists,
-which no longer carry kok_mem's estimated wire loads.
-The memory cell is now drawn (`layout/kok_mem.py`) and passes DRC and LVS in `signoff/kok_mem.toml`. Its
-extracted held output was measured once there (`signoff run -j 2 signoff/kok_mem.toml`, revision 7f50fe1):
-127.8, 61.4 and 242.0 nA at tt, ss and ff, every miss on the first measured frame, every later frame
-within 26 nA. The converter's benches still simulate the schematic, because the extracted cell has no
-layout key in `signoff/kokiva.toml` yet.
-Rows that are not met stand in `signoff/pending` with their reason.
+Every figure below comes from one `make test` on a clean clone (`.ci/run` with an empty HOME, revision
+f11d6b4, 40 minutes of wall time) unless its line names another run. kok_mem is simulated from
+its drawn layout, extracted by Magic (C only) with its fingers merged (`make pex`), in every testbench;
+kok_cmp, kok_mdac, kok_bias and kok_clkgen are simulated from their schematics with estimated wire
+loads. The schematic column gives the worst corner of the clean-clone run of d3384fa, before the
+layout key. Commits after f11d6b4 change only the README, the design notes and the reasons in the
+pending list. Rows that are not met stand in `signoff/pending` with their reason.
 
-| Row | Limit | tt | ss | ff | Source | Extracted | Status |
-|---|---|---|---|---|---|---|---|
-| codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | schematic | not simulated | met |
-| codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | schematic | not simulated | met |
-| held_output | at most 60 nA | 31.6 nA | 34.6 nA | 19.9 nA | schematic | 127.8 / 61.4 / 242.0 nA | missed after extraction |
-| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.14..4.96 | 3.13..5.13 | 2.90..4.50 | schematic, 30 samples | not simulated | met |
-| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -4.68..-3.38 | -4.90..-3.30 | -4.24..-3.10 | schematic, 30 samples | not simulated | met |
-| top_shift at -40 C / 125 C | at most 125 nA | 36.7 / 33.9 nA | 42.6 / 44.2 nA | 38.4 / 23.6 nA | schematic | not simulated | met |
-| power (1.8 V, 27 C) | at most 2.5 mW | 1.43 mW | | | schematic | not simulated | met |
-| cmfb_phase_margin | at least 45 deg | 62.7 | 66.8 | 60.0 | schematic | not simulated | met |
-| regulation_phase_margin | at least 45 deg | 49.9 | 52.4 | 47.9 | schematic | not simulated | met |
-| startup (10 us ramp) | at most 5 us | 0 us | 0 us | 0 us | schematic | not simulated | met |
-| dnl, missing_codes, sndr, model_agreement | | | | | model | | model not built |
-| logic_bench, logic_reset | | | | | | | logic bench not built |
-| setup_slack, hold_slack, route_violations | | | | | | | flow not run |
+| Row | Limit | tt | ss | ff | Schematic (d3384fa) | Status |
+|---|---|---|---|---|---|---|
+| codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | 1 LSB | met |
+| codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | met |
+| held_output | at most 60 nA | 25.2 nA | 26.0 nA | 31.8 nA | 34.6 nA | met |
+| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.25..4.67 | 3.18..4.93 | 2.92..4.18 | 2.90..5.13 | met |
+| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -4.81..-3.20 | -5.04..-3.14 | -4.47..-2.85 | -4.90..-3.10 | met |
+| top_shift at -40 C / 125 C | at most 125 nA | 32.6 / 37.3 nA | 45.9 / 44.6 nA | 33.1 / 31.8 nA | 44.2 nA | met |
+| power (1.8 V, 27 C) | at most 2.5 mW | 1.43 mW | | | 1.43 mW | met |
+| cmfb_phase_margin | at least 45 deg | 63.1 | 66.9 | 61.0 | 60.0 | met |
+| regulation_phase_margin | at least 45 deg | 49.9 | 52.4 | 47.9 | 47.9 | met |
+| startup (10 us ramp) | at most 5 us | 0 us | 0 us | 0 us | 0 us | met |
+| dnl (model) | at most 0.75 LSB | 0.03 | 0.03 | 0.03 | | met |
+| missing_codes (model) | none | 0 | 0 | 0 | | met |
+| sndr (model, noise estimated from .noise) | at least 44 dB | 47.3 dB | 47.8 dB | 47.5 dB | | met |
+| model_agreement (conv) | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | | met |
+| sndr_stretch, inl_stretch (model) | 47 dB, 0.5 LSB | 47.3 dB, 0.07 | 47.8 dB, 0.09 | 47.5 dB, 0.03 | | met (stretch) |
+| logic_bench, logic_reset (Icarus) | no failure, no unknown output | 0, 0 | | | | met |
+| setup_slack, hold_slack (routed, ss and ff Liberty, 5 % derate) | at least 0 ns | 36.0 ns, 0.12 ns | | | | met |
+| route_violations | none | 0 | | | | met |
 
 The project's own rows, also judged by `signoff run`:
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| startup_converts | at most 2 LSB | 1 | 0 | 0 | met |
-| mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA | -1.34..1.17 uA | -1.62..1.41 uA | -1.34..1.19 uA | missed |
-| mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -1.22..1.03 % | -1.47..1.18 % | -1.81..1.73 % | missed |
+| startup_converts | at most 2 LSB | 0 | 1 | 0 | met |
+| mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA | -1.07..1.02 uA | -1.28..1.22 uA | -1.19..1.17 uA | missed |
+| mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -1.17..1.09 % | -1.40..1.25 % | -2.07..1.93 % | missed |
 | mdac_full_scale | -0.6 to 0.6 % | -0.05 % | -0.05 % | -0.07 % | met |
 | bias_line_resistance (1.62 V) | at least 80 MOhm | 313 MOhm | 238 MOhm | 383 MOhm | met |
-| over_range | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | met |
+| over_range | at most 2 LSB | 1 LSB | 1 LSB | 3 LSB | missed at ff |
+| dnl_3sigma (model, both cells at 3 sigma, thresholds 1.5 uA off) | at most 0.75 LSB | 1.20 | 1.00 | 2.38 | missed |
+| missing_codes_3sigma (model) | none | 0 | 2 | 4 | missed |
+| dnl_mc_worst (model, 30 converters) | at most 0.75 LSB | 0.66 | 0.60 | 0.69 | met |
+| dnl_mc_3sigma (model, 30 converters) | at most 0.75 LSB | 0.66 | 0.73 | 0.77 | missed at ff |
+| mc_missing_codes (model, 30 converters) | none | 0 | 0 | 0 | met |
 
-The sixteen inputs sit at code centres from 8 to 248 and read 9, 25, 41, 57, 72 ... 184, 199, 215, 231,
-247 at tt, so the converter's gain error is about -0.8 %, of which the bench reference's 20 MOhm
-accounts for about 0.7 %. At ss and ff only frame 4 (56) and, at ss, frame 13 (200) differ. The
-first frame after reset is judged like every other. Other figures printed in the same run: held-output
-copy gain error, switch overdrive at the 52 uA case 190 mV at ss (`mem.sw_ov_mv`), memory cell
-current 272 uA at tt (`mem.cell_current_ua`), and the worst time from a sampling switch's fall to the
-next steering change (`conv.steer_margin_ns`, below).
-The clean-clone run above is the first after the clock generator began resting the memory cells in
-their idle cycles and after the MDAC's source clamp: over_range reads 1 LSB at every corner, where the
-run before these changes read 8, 8 and 12 LSB, and conv's steering margin is 1.24, 1.71 and 3.24 ns at
-ff, tt and ss. The mdac bench now prints the source current 50 ns after a 15 ns pull of its output
-(`mdac.src_recovery_na`, 4.4 to 9.0 nA at tt, ss, ff and at 1.62 V, from `signoff sim` runs).
-`make crossings` ran mem, cmp and mdac at six crossings (`doc/crossings.rst`): the held output is at
-most 50.5 nA there (ss, 1.62 V, 125 C), above the 45 nA that leaves 25 % for extraction. The review
-cases and the test or run that covers each are in the Design review document in `doc/`.
+`signoff run signoff/kok_mem.toml` judges the drawn cell alone: zero DRC errors in KLayout and Magic,
+an LVS match (93 devices), 10.5 pF of wiring, held_output on the extracted cell, and the planted
+layout fault caught by LVS. It ended in SIGNOFF PASS in the same run.
+
+The sixteen conv inputs sit at code centres from 8 to 248 and read 9, 25, 41, 56, 72 ... 200, 215,
+231, 247 at tt, so the converter's gain error is about -0.8 %, most of it the bench reference's
+20 MOhm. The model at the same inputs, with the full scale that the mdac deck measures on the same
+reference, agrees within 1 LSB at every corner. The model's figures use a noise of one sample
+estimated from `.noise` (28 to 33 nA rms at 125 C and the other corners, over the architecture's
+25 nA and listed), not a transient noise simulation.
+
+The power goal is the transistor power at tt plus the routed sequencer's power from the flow:
+1.433 mW plus 0.023 mW (the flow's report at its fast corner, the larger of its two, with OpenSTA's
+default activity at 5 MHz), 1.456 mW against the 2.5 mW limit.
+
+`make crossings` (revision 5bc4db4, kok_mem extracted) ran mem, cmp, mdac and the clock generator's
+edge-order deck at six crossings of the ranges (`doc/crossings.rst`). Every run passed. The held output
+is at most 55.5 nA there (ss, 1.62 V, 125 C), within the 60 nA row. On the schematic the same crossing
+reads 50.4 nA, above the 45 nA that would leave 25 % for extraction, which stays in the pending list.
+The review cases and the test or run that covers each are in the Design review document in `doc/`.
 
 ## Running it
 
@@ -116,46 +129,45 @@ gdstk, and `signoff`. `.ci/run` installs the Python packages, checks for the too
 `signoff` is the sign-off tool this project needs (`signoff help`). It runs the benches at the corners
 of `signoff/kokiva.limits.toml`, a copy of the locked specification limits, and judges every row. Only
 its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on
-the pending list `signoff/pending`, which CI prints at the end of every run. Nothing in this
-repository is signed off yet.
+the pending list `signoff/pending`, which CI prints at the end of every run. The drawn memory cell
+(`signoff/kok_mem.toml`) ends in SIGNOFF PASS. The converter (`signoff/kokiva.toml`) is not signed
+off: it ends in SIGNOFF OPEN while the rows in the pending list are unmet.
 
 ## Benches and CPU time
 
-| Bench | Runs a landing | Time a run, clean-clone run | Time a run at tt, now | Plan's budget a run |
-|---|---|---|---|---|
-| conv | 3 corners | 53 to 54 min | 49 min (unchanged) | 12 min |
-| mem | 3 corners | 1.5 to 1.7 min | | 2 min |
-| memmatch | 30 samples at 3 corners | 12 to 23 s | | none |
-| cmp | 30 samples at 3 corners | 57 to 121 s | 30 s | 20 s |
-| mdac | 3 corners, and at 1.62 V | 3 to 4 s | | none |
-| topshift | 3 corners at -40 and 125 C | 20 to 26 min | 17 min | 10 min |
-| stab | 3 corners, again under the planted fault | 6.0 to 7.6 min | 3.7 min | 30 s |
-| startup | 3 corners | 30 to 32 min at reltol 1e-4, 19 to 20 min at 1e-3 | 12.3 min | 3 min |
-| overrange | 3 corners | 16 to 17 min | 11.3 min (unchanged) | none |
+| Bench | Runs a landing | Wall time a run, clean-clone run | Plan's budget a run |
+|---|---|---|---|
+| conv (with the model's block decks) | 3 corners | 19 to 20 min | 12 min |
+| mem | 3 corners | 38 to 40 s | 2 min |
+| memmatch | 30 samples at 3 corners | 5 to 10 s a sample | none |
+| cmp | 30 samples at 3 corners | 21 to 26 s a sample | 20 s |
+| mdac | 3 corners, and at 1.62 V | 2 s | none |
+| topshift | 3 corners at -40 and 125 C | 15 to 16 min | 10 min |
+| stab | 3 corners, again under two planted faults | 1.4 to 1.5 min | 30 s |
+| startup | 3 corners | 29 to 30 min | 3 min |
+| overrange | 3 corners | 35 to 36 min | none |
+| model | 3 corners, again under the planted mirror slip | 1.7 to 1.9 min | 4 min |
+| logic | once, again under the planted logic slip | under 1 s | 5 min with flow |
+| flow | once | 1.5 min | 5 min with logic |
 
-Each run is one ngspice thread, so its time is its CPU time on a machine whose eight cores are all
-busy. The clean-clone times come from the run folders of one `make test`, which took 96 minutes
-of wall time (the sign-off's spec check 86 minutes, the planted fault 7) and about 660 CPU-minutes in all, against the plan's 190 CPU-minutes and 30-minute aim.
-The later clean-clone run of d3384fa, with the faster cmp, stab, startup and topshift decks, took
-70 minutes of wall time and 444 CPU-minutes, of which `signoff/kok_mem.toml` (DRC, LVS, extraction,
-the held output on the extracted cell and the layout fault) took about 6 minutes.
-The times "now" are single `signoff sim` runs at tt (topshift at -40 C, cmp per sample over ten
-samples) on a machine with five to eight busy cores, taken from the comparisons below. No whole
-`make test` has been run since, so its wall time with these changes is not measured.
-The same decks on a half-loaded machine ran about twice as fast (cmp 34 s a sample, stab 5 min), so
-much of the time is the machine's own contention. conv, topshift, cmp, stab and startup are still over
-their budgets. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and most
-of its time is the evaluation of the clock generator's standard cells at the clock edges, with trtol
-held at 1 by ngspice because of the XSPICE devices (design notes, Converter benches at four times
-their CPU budget). stab probes eleven loops, the differential ones in two modes, at five operating
-points in sample and in hold (300 sweeps against the first cut's 40).
+Each run is one ngspice thread (the model bench runs two Icarus runs at a time), so its time is its
+CPU time on a machine whose eight cores are all busy. The times are read from the run folders of
+the clean-clone run above, 40 minutes of wall time in all. conv, startup, topshift, cmp and stab are
+over the plan's budgets, and overrange, which has none, is the longest run. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and most of its
+time is the evaluation of the clock generator's standard cells at the clock edges, with trtol held at
+1 by ngspice because of the XSPICE devices. The options that were tried, and why none but reltol 1e-3
+was kept, are in the design notes (Converter benches at four times their CPU budget, Digit latch
+flipped inside a long time step). topshift runs at chgtol 1e-16, which the MDAC's digit latches need
+at ff and -40 C (design notes, Digit latch flip in topshift at ff, -40 C).
 
-The options were chosen by comparing codes and figures on the same netlist at both settings:
+The options were chosen by comparing codes and figures on the same netlist at both settings (the
+earlier runs on the schematic, before the layout key):
 
 | Bench | Change | Compared at | Figures before | Figures after | CPU before, after |
 |---|---|---|---|---|---|
 | conv | `reltol=1e-3` in the deck (the global options keep 1e-4) | tt | codes 9 ... 247, 1.4391 mW, margin 1.731 ns | identical codes, 1.4392 mW, 1.719 ns | 73.9, 42.0 min |
 | topshift | `reltol=1e-3` in its decks | tt, -40 C, same inputs | shift 39.86 nA | 39.88 nA | 31.4, 18.8 min |
+| topshift | `chgtol=1e-16` (extracted cell) | ff, -40 C | codes 255 255 223 239, no frame near the transition | codes 255 255 255 255, shift 33.09 nA | 7 to 9 min, 14 min |
 | cmp | `option noopiter` (gmin stepping without a failed plain start) | tt, means | thresholds 4.0312 and -4.0312 uA | identical decision records | 66, 34 s |
 | stab | operating points found once and given to each case's deck as nodesets | tt | 78.84 and 50.07 deg | 78.83 and 50.08 deg | 14.6, 5.0 min |
 | startup | `reltol=1e-3` in the deck | tt, ss, ff | settle 0 us, 4 conversions, code error 0 at each | the same at each | 30 to 32, 19 to 20 min |
@@ -168,10 +180,9 @@ The options were chosen by comparing codes and figures on the same netlist at bo
 | overrange | no 1 ns maxstep | tt | codes 255 0 0 255, input peak 213.4 mV for 15.5 ns | same codes, 212.3 mV for 15.3 ns | 11.3, 13.6 min, not taken |
 
 These comparisons ran beside other simulations, so their CPU times are longer than an idle machine's.
-The comparisons below the startup row at 1e-3 were made at tt only, except cmp (also the ss and ff means) and stab (also ff).
-The two-frame experiments behind the rejected options (trtol, bypass, gear) are in the design notes.
-overrange has run at `reltol=1e-3` from its start and was not compared at 1e-4. The startup
-comparison was made after the clean-clone run, so that run's startup times are at 1e-4.
+The rows below the startup row at 1e-3 were compared at tt only, except cmp (also the ss and ff
+means), stab (also ff) and the chgtol row (ff, -40 C only). overrange has run at `reltol=1e-3` from
+its start and was not compared at 1e-4.
 
 ## Repository
 
