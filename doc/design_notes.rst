@@ -170,7 +170,7 @@ First frame after start-up.
 
 Extracted cell four times slower.
   Magic writes every finger as its own transistor, so the extracted cell had 405 transistors and
-  about 1,200 coupling capacitors against 93 transistors in the schematic. One stab run at tt on that
+  about 1,200 coupling capacitors against 83 transistors in the schematic. One stab run at tt on that
   netlist took 22 min on an idle machine against about 4 min on the schematic, with the same margins
   (63.05 and 50.03 degrees). ``make pex`` now merges the fingers that share model, length, gate, bulk
   and both diffusion nets into one multi-finger transistor with the summed width, areas and
