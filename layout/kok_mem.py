@@ -121,42 +121,50 @@ def units_of(device):
 
 
 # placement table, bottom row first
-# Memory rows: each row holds every device of both sides once in the pattern (four of the seven
-# have two units a row); rows 2 and 3 are mirrored, so every device has its centroid at the middle.
-MEMORY = "XM3P XM1N XM10P XM11N XM1P XM3N XM10N XM10P XM3P XM1N XM11P XM10N XM1P XM3N".split()
-MIRROR = "XQDP1 XQON1 XQCP1 XQDN1 XQOP1 XQOP1 XQDN1 XQCN1 XQON1 XQDP1".split()
+# Each array row holds every full-size device of its set twice and each half-size device once, and
+# its two halves mirror each other with the sides swapped (p on one, n on the other). The rows are
+# chosen so that every device, full or half, has its centroid at the array centre and the same
+# mean squared distance from it in x and in y, and every full-size device also has no xy moment,
+# so a gradient up to second order reaches the full-size devices of a set alike.
+MEMORY = [
+    "XM3P XM10P XM1P XM11N XM3N XM10N XM1N XM1P XM10P XM3P XM11P XM1N XM10N XM3N",
+    "XM1N XM3N XM10N XM11P XM1P XM10P XM3P XM3N XM10N XM1N XM11N XM10P XM3P XM1P",
+    "XM1N XM10N XM11P XM3N XM1P XM3P XM10N XM10P XM3N XM1N XM3P XM11N XM10P XM1P",
+    "XM10P XM3P XM11N XM1P XM3N XM10N XM1P XM1N XM10P XM3P XM1N XM11P XM3N XM10N",
+]
+MIRROR = [
+    "XQOP1 XQDP1 XQON1 XQDN1 XQCN1 XQCP1 XQDP1 XQOP1 XQDN1 XQON1",
+    "XQDN1 XQDP1 XQON1 XQOP1 XQCN1 XQCP1 XQON1 XQOP1 XQDN1 XQDP1",
+    "XQCP1 XQDN1 XQON1 XQON1 XQDN1 XQDP1 XQOP1 XQOP1 XQDP1 XQCN1",
+    "XQOP1 XQCN1 XQDP1 XQON1 XQDP1 XQDN1 XQOP1 XQDN1 XQCP1 XQON1",
+]
+MATCHED = {"memory": MEMORY, "mirror": MIRROR}
+
+# A dummy is a unit of the array's own device with every terminal on the supply.
+DUMMIES = {"DUMMY_N": ("XM1P", "vss"), "DUMMY_P": ("XQDP1", "vdd")}
+
+# Moments are in unit pitches (x) and row pitches (y). The table gives exact equality, so these
+# only absorb the 5 nm snap of the placement.
+CENTRE_TOLERANCE = 0.01
+SPREAD_TOLERANCE = 0.01
 
 
-def memory_row(pattern):
-    return ["DUMMY_N"] + pattern + ["DUMMY_N"]
-
-
-def mirror_row(pattern):
-    return ["DUMMY_P"] + pattern + ["DUMMY_P"]
+def array_rows(table, dummy):
+    return [[dummy] + row.split() + [dummy] for row in table]
 
 
 ROWS = [
     ("n", "XDM XCSP XCSN XVFC XBOP XBDN XBON XLS XSWP XDUP XLN XSWN XDUN XBDP".split()),
-    ("n", memory_row(MEMORY)),
-    ("n", memory_row(MEMORY[::-1])),
-    ("n", memory_row(MEMORY[::-1])),
-    ("n", memory_row(MEMORY)),
+    *[("n", row) for row in array_rows(MEMORY, "DUMMY_N")],
     ("n", "XKP XKEP XSOP XSOP XSDP XSDP XSOP XSOP XSDP XSDP XMCP XAP XVFA XCN XVFT XDC XAN XMCN "
           "XSDN XSDN XSON XSON XSDN XSDN XSON XSON XKEN XKN".split()),
     ("w", "XQDP2 XQOP2 XQON2 XQDN2".split()),
-    ("p", mirror_row(MIRROR)),
-    ("p", mirror_row(MIRROR[::-1])),
-    ("p", mirror_row(MIRROR[::-1])),
-    ("p", mirror_row(MIRROR)),
+    *[("p", row) for row in array_rows(MIRROR, "DUMMY_P")],
     ("p", "XLF XVF1 XDB1 XBP1 XBN1 XJP1 XPB1 XALP1".split()),
     ("p", "XALN1 XCR1 XDJ1 XJN1 XBN1 XBP1 XDB1".split()),
     ("p", "XALP2 XADP XAOP XBP2 XDB2 XCBP XJP2 XCAP XQCP2 XCD XPB2 XDJ2 XCR2 XCAN XQCN2 XJN2 XCBN "
           "XLD XVF2 XBN2 XAON XADN XALN2".split()),
 ]
-DUMMIES = {
-    "DUMMY_N": (("nfet_01v8", 5.0, 2.0, 2), "vss"),
-    "DUMMY_P": (("pfet_01v8_lvt", 6.0, 2.0, 2), "vdd"),
-}
 MIMS = "XCYD XCCM XCYP XCYN XCKP XCKN XCGDP XCGOP XCGDN XCGON".split()
 
 
@@ -271,6 +279,49 @@ class Shapes:
         return faults
 
 
+# matching
+
+def check_moments(units, matched):
+    """Print every device's moments about its array centre, and stop on a device that is off."""
+    faults = []
+    for set_name, table in matched.items():
+        names = {name for row in table for name in row.split()}
+        placed = [(name, x, y) for name, x, y in units if name in names]
+        xs = [x for _, x, _ in placed]
+        ys = [y for _, _, y in placed]
+        columns, rows = len(table[0].split()), len(table)
+        pitch_x = (max(xs) - min(xs)) / (columns - 1)
+        pitch_y = (max(ys) - min(ys)) / (rows - 1)
+        centre_x = (max(xs) + min(xs)) / 2
+        centre_y = (max(ys) + min(ys)) / 2
+
+        figures = {}
+        for name in sorted(names, key=lambda n: (len(n), n.replace("N", "P"), n)):
+            u = [(x - centre_x) / pitch_x for n, x, _ in placed if n == name]
+            v = [(y - centre_y) / pitch_y for n, _, y in placed if n == name]
+            count = len(u)
+            moments = (sum(u), sum(v), sum(a * a for a in u), sum(b * b for b in v),
+                       sum(a * b for a, b in zip(u, v)))
+            figures[name] = (count, *(round(m / count, 4) + 0.0 for m in moments))
+        full = max(f[0] for f in figures.values())
+        reference_x = [f[3] for f in figures.values() if f[0] == full]
+        reference_y = [f[4] for f in figures.values() if f[0] == full]
+        reference_x = sum(reference_x) / len(reference_x)
+        reference_y = sum(reference_y) / len(reference_y)
+
+        print(f"{set_name} array: {columns} x {rows} units, pitch {pitch_x:.2f} x {pitch_y:.2f} um")
+        print(f"  {'device':8} {'units':>5} {'x':>7} {'y':>7} {'x2':>7} {'y2':>7} {'xy':>7}")
+        for name, (count, mx, my, sx, sy, sxy) in figures.items():
+            print(f"  {name:8} {count:5d} {mx:7.3f} {my:7.3f} {sx:7.3f} {sy:7.3f} {sxy:7.3f}")
+            if max(abs(mx), abs(my)) > CENTRE_TOLERANCE:
+                faults.append(f"{name}: centroid ({mx:.3f}, {my:.3f}) off the {set_name} centre")
+            if max(abs(sx - reference_x), abs(sy - reference_y)) > SPREAD_TOLERANCE:
+                faults.append(f"{name}: second moments ({sx:.3f}, {sy:.3f}) against the {set_name} "
+                              f"array's ({reference_x:.3f}, {reference_y:.3f})")
+    if faults:
+        sys.exit("\n".join(faults))
+
+
 # drawing
 
 def draw_tap(shapes, x0, x1, y, kind, net):
@@ -362,13 +413,14 @@ def build():
 
     # units
     pending = {}
-    kinds = set(kind for kind, _ in DUMMIES.values())
+    kinds = set()
     for name, device in devices.items():
         if device["model"].startswith("cap_mim"):
             continue
         kind, count = units_of(device)
         kinds.add(kind)
         pending[name] = [kind, count]
+    dummies = {entry: (pending[name][0], net) for entry, (name, net) in DUMMIES.items()}
     mims = sorted({(devices[name]["w"], devices[name]["l"]) for name in MIMS})
     generate(sorted(kinds), mims)
 
@@ -385,27 +437,31 @@ def build():
     well = []
     taps = []
     row_right = 0.0
+    units = []
     for kind_of_row, entries in ROWS:
         placed = []
         for entry in entries:
-            if entry in DUMMIES:
-                kind, net = DUMMIES[entry]
-                placed.append((kind, (net, net, net), None))
+            if entry in dummies:
+                kind, net = dummies[entry]
+                placed.append((kind, (net, net, net), None, entry))
                 continue
             if pending.get(entry, [None, 0])[1] <= 0:
                 sys.exit(f"{entry}: more units placed than it has")
             pending[entry][1] -= 1
             device = devices[entry]
-            placed.append((pending[entry][0], tuple(device["nets"][:3]), device["nets"][3]))
+            placed.append((pending[entry][0], tuple(device["nets"][:3]), device["nets"][3], entry))
 
         diff_bottom = y + 1.9
         x = 2.0
         pins = []
         top_edge = diff_bottom
         spans = []
-        for kind, nets, body in placed:
+        for kind, nets, body, entry in placed:
             device = cells[kind]
             device_pins, right, left, gate_top = place_device(shapes, device, x, diff_bottom, nets)
+            centre_x = left - device.x0 + (device.diff[0] + device.diff[2]) / 2
+            centre_y = diff_bottom + (device.diff[3] - device.diff[1]) / 2
+            units.append((entry, centre_x, centre_y))
             pins += device_pins
             spans.append((left, right, nets, body, device))
             top_edge = max(top_edge, gate_top, device.y1 + diff_bottom - device.diff[1])
@@ -474,12 +530,13 @@ def build():
     for name, (kind, count) in pending.items():
         if count:
             sys.exit(f"{name}: {count} units not placed")
+    check_moments(units, MATCHED)
+
     # one n-well under every vdd row, channels included
     nwells.append((min(w[0] for w in well), min(w[1] for w in well),
                    max(w[2] for w in well), max(w[3] for w in well)))
     for x0, y0, x1, y1 in nwells:
         shapes.rect(NWELL, x0, y0, x1, y1)
-    rows_top = y
 
     # spines: the gate group first, then nets in more than one channel or on a MIM, each pair of
     # partners side by side, supplies last; a vss shield between any two
@@ -609,7 +666,7 @@ def build():
         sys.exit(f"{len(faults)} wiring conflicts")
 
     library.write_gds(str(GDS))
-    return library, top, rows_top
+    return library, top, units
 
 
 def plot(top):
