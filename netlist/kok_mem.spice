@@ -70,19 +70,19 @@ XKEP cpp kp ep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 * side p: cross mirror into the other output and the other copy
 * The diode and output mains have their drains held by a PMOS amplifier at 0.5 uA, so they see one Vsd
 * even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
-XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 32 uA at gm/ID 7.7 (9.5 at ss), 384 um2: l=4 for matching, l=8 settled too slowly
+XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 32 uA at gm/ID 8.5 (10.5 at ss), 288 um2: l=3 for matching, l=4 sat too deep in triode at ff 125 C
 XQDP2 qp gdp qsp qsp sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2 $ own well tied to its source and low density, so its gate stays above vss at ss -40 C
 XADP gdp qsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ weak inversion, its Vsg sets the main Vsd; 64 um2 because at ff 125 C the mains sit near triode and 4/1 was most of the gain variance
 XBDP gdp nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, 16 um2 so the amplifier's Vsg stays matched
 XCGDP gdp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XQOP1 qop qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+XQOP1 qop qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 XQOP2 on gop qop qop sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2 $ same as the diode cascode
 XAOP gop qop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBOP gop nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
 * takes microseconds to recover, and the copy only needs about 1 %.
-XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ half output, 16 uA into the other copy, the mains' density
+XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ half output, 16 uA into the other copy, the mains' density
 XQCP2 cpn vcp qcp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ plain cascode at a quarter of the unit density, for headroom at the top of the leg
 
 * side p: output steering
@@ -117,19 +117,19 @@ XKEN cpn kn en vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 * side n: cross mirror into the other output and the other copy
 * The diode and output mains have their drains held by a PMOS amplifier at 0.5 uA, so they see one Vsd
 * even where they leave saturation (lvt Vth is near 0.15 V at ff 125 C).
-XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 32 uA at gm/ID 7.7 (9.5 at ss), 384 um2: l=4 for matching, l=8 settled too slowly
+XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ 32 uA at gm/ID 8.5 (10.5 at ss), 288 um2: l=3 for matching, l=4 sat too deep in triode at ff 125 C
 XQDN2 qn gdn qsn qsn sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
 XADN gdn qsn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ weak inversion, its Vsg sets the main Vsd; 64 um2 because at ff 125 C the mains sit near triode and 4/1 was most of the gain variance
 XBDN gdn nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, 16 um2 so the amplifier's Vsg stays matched
 XCGDN gdn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XQON1 qon qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+XQON1 qon qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 XQON2 op gon qon qon sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
 XAON gon qon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBON gon nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
 * takes microseconds to recover, and the copy only needs about 1 %.
-XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ half output, 16 uA into the other copy, the mains' density
+XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ half output, 16 uA into the other copy, the mains' density
 XQCN2 cpp vcp qcn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ plain cascode at a quarter of the unit density, for headroom at the top of the leg
 
 * side n: output steering
