@@ -92,6 +92,64 @@ Gain spread against settling.
   is 280 um2 more gate). We stop at four times and leave the rest to the planned gain calibration
   through the redundant digit. Eight times the area was not simulated.
 
+Where the gain and offset spread comes from.
+  ``tools/varsplit.py`` splits the cell's variance by device: it puts a gate offset source on each
+  transistor of cell A in the memmatch circuit, solves the operating points at x = -16, 0 and +16 uA
+  with 1 mV on one device at a time, and weighs each sensitivity with the kit's threshold sigma for that
+  device. The kit varies only the threshold, so the sum matches memmatch (0.40 % against 0.38 % at tt).
+  At the old sizes (memory devices 80/2, PMOS mains 96/2, drain amplifiers 4/1) the gain sigma was
+  0.40 % at tt, 0.47 % at ss and 0.68 % at ff. At tt and ss the NMOS memory devices took half of the
+  variance (M1P alone 26 to 29 %) and the four lvt PMOS mains the other half. At ff, 125 C the four
+  cross-mirror drain amplifiers took 75 %. The offset sigma (0.43 uA at tt) came 27 % from M1, 36 %
+  from the PMOS mains, 13 % from M3 and M10 and the rest from the J sources and the CMFB adjust devices.
+
+  The ff figure is 1.8 times the tt one because of the drain amplifiers, not the mains' threshold. At
+  ff, 125 C the lvt threshold is near 0.15 V, so a main's overdrive (about 0.3 V) is larger than the Vsd
+  the amplifier's Vsg leaves it (0.23 V), and the mains work in triode. There a main's current follows
+  its Vsd, and a 4/1 amplifier has 5.4 mV of threshold sigma, which moves one main's Vsd against the
+  other's. At tt and ss the mains are saturated and the amplifiers barely count.
+
+  M1P shows a gain sensitivity ten times that of M1N in this circuit, while their offsets are equal and
+  opposite. We did not trace why, so the split is quoted as measured.
+
+Re-bias for matching.
+  The amplifiers went to 16/4 (16 times the area at the same W/L, so the same Vsg) and their 0.5 uA sinks
+  to 2/8. The PMOS mains went to l = 3 at the same width (gm/ID 10 to 8.5 at tt, 12 to 10.5 at ss), and
+  every source on the ibias line to l = 8 at twice the width, four times the area at the same density
+  (gm/ID 7.7). The NMOS memory devices stay at 80/2. Cell current (288 uA) and the loop margins are
+  unchanged (stab at tt, ss, ff, schematic: 63.6, 67.5, 61.6 and 49.9, 52.4, 47.9 degrees). The drawn
+  cell grew from 97,127 to 128,925 um2, mostly in the bias rows and the mirror array.
+
+  memmatch on the extracted cell (signoff sim, 30 samples a corner) now gives a gain sigma of 0.324,
+  0.370 and 0.266 % at tt, ss and ff (0.378, 0.442 and 0.666 % before) and an offset sigma of 0.312,
+  0.381 and 0.261 uA. The mean +/- 3 sigma bounds are -0.98 to 0.96 %, -1.15 to 1.07 % and -0.74 to
+  0.85 % for the gain, and -1.00 to 0.87 uA, -1.22 to 1.06 uA and -0.84 to 0.73 uA for the offset. The
+  offset row is met at ff only, and the gain row nowhere.
+
+  These were tried and not kept, each with ``mem`` on the schematic unless stated:
+
+  * Memory devices at 80/4 (gm/ID 15 at ss, gate 0.73 V at 52 uA): the first frame after the
+    operating point read 193 nA at ss and 135 nA at ff, and the x = 16 uA frame 102 nA at ff, where
+    Vdsat comes close to VX.
+  * Memory devices at 80/3: the first frame read 65.5 nA at ff and x = 16 uA 38.5 nA.
+  * PMOS mains at 48/4 (today's area): held output 42 nA at ss, but the comparator copy read 14.6 %
+    high at ff and the ff threshold mean fell from 3.78 to 3.28 uA (cmp, means).
+  * PMOS mains at 48/8: 205 nA at ss, the mirror pole too slow.
+  * PMOS mains at 96/4: 34 nA at ss on the schematic, but 48 nA at ff on the extracted cell (72 nA with
+    the old amplifiers), the mains deeper in triode. Amplifiers at 8/8 for more Vsd read 54.5 nA at ff
+    and 51.7 nA at ss.
+
+  The PMOS mains at 96/3 read 28.6 and 27.0 nA at ss and ff on the extracted cell.
+
+What is left of the gain spread.
+  After the re-bias the NMOS devices carry about 70 % of the gain variance at tt and ss. At a fixed
+  time constant and current the mirror error of a device falls only with the square root of gm/ID,
+  and the memory gate may not rise above about 0.74 V at ss, 1.62 V, -40 C with an NMOS switch, so
+  lengthening them costs settling we do not have (the l = 3 and l = 4 attempts above). Reaching
+  0.2 % a cell needs both a complementary switch, which frees the gate for gm/ID near 6, and about
+  half as much current again in J. Our estimate from the split is 0.22 to 0.24 % with the switch alone.
+  Neither was built here, and mem_gain_match stays in the pending list.
+
 Common-mode step at the start of each sample.
   The cell sees the mirror's common mode only while it samples, so in the Icm = +4 uA case every
   sample starts with a 4 uA common-mode step. The two diodes (48 and 16 uA at x = 16 uA) answer it at

@@ -110,7 +110,7 @@ def bench(corner, cell_text, plain_cell, devices):
             control.append(f"alter v.xa.{probe} dc = {value}")
         for index, x in enumerate(X_UA):
             dhi = corner[1] if x > 0 else 0
-            dlo = corner[1] if x != 0 else 0
+            dlo = corner[1] if x >= 0 else 0
             control += [f"alter ixp dc = {x * 1e-6}", f"alter ixn dc = {-x * 1e-6}",
                         f"alter vdhi dc = {dhi}", f"alter vdlo dc = {dlo}", "op",
                         "let current_p = i(vap)", "let current_n = i(van)",
