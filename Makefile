@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl flow layout pex gmid check test signoff convert crossings plots clean
+.PHONY: all rtl flow layout pex gmid check test signoff convert crossings plots yield clean
 
 all: rtl layout pex
 
@@ -67,6 +67,12 @@ plots: all
 	-$(SIGNOFF) sim signoff/kokiva.toml mem --corner tt -j 1 --out build/plots/mem
 	-$(SIGNOFF) sim signoff/kokiva.toml cmp --corner tt,ss,ff -j 2 --out build/plots/cmp
 	$(PYTHON) tools/plots.py
+
+# DNL yield of 1,000 model converters at tt, ss and ff from the model bench's own mismatch samples,
+# outside CI (about 25 minutes); writes doc/yield.rst and doc/plot_yield.png
+yield: all
+	rm -rf build/yield
+	$(PYTHON) tools/yield.py
 
 clean:
 	rm -rf build

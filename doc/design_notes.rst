@@ -563,3 +563,19 @@ stab spent most of its time on operating points.
   from zero. With nodesets on every node it takes 8. At tt the 150 loop margins and crossovers were
   the same, and the run took 223 instead of 459 CPU-s. The 300 sweeps and the 11 decks' parsing still
   hold it far above 30 s.
+
+Model mismatch typed in from an earlier run.
+  The model bench took its cell and threshold sigmas from a table typed in from one memmatch and cmp
+  run and looked up by process, so a change of the memory devices or a run at another temperature
+  left every mismatch row where it was (design review, T2). The bench now draws 40 fixed-seed
+  operating-point samples of the extracted kok_mem and the comparator's preamps at its own corner,
+  seeds 1 to 40 as signoff numbers memmatch's samples. Sample k repeats memmatch's sample k within
+  the operating point's tolerance (sample 2 at tt: gain error -0.0966 against -0.0965 %, offset
+  0.200 against 0.202 uA). The converters draw the cells' gain, offset and thresholds jointly from
+  the samples' covariance.
+
+Mismatch samples at 12 s each.
+  A sample deck runs nine operating points, and each took 0.9 s with nodesets and 2.5 s where gmin
+  stepping was needed, about 12 CPU-s a sample. A DC sweep of the input for the comparator
+  thresholds was slower still (2 s a point). With option klu the same deck gives identical printed
+  figures in 5.7 s, so the sample decks run KLU. They run no .noise, which KLU breaks.

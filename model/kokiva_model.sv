@@ -22,6 +22,7 @@ module kokiva_model (
     real thr_hi_ua, thr_lo_ua;
     real cmp_hi_offset_a_ua, cmp_lo_offset_a_ua, cmp_hi_offset_b_ua, cmp_lo_offset_b_ua;
     real mdac_fs_ua;
+    real aperture_ns;
     integer seed;
 
     task automatic set_parameter(input string key, input real value);
@@ -44,6 +45,7 @@ module kokiva_model (
         else if (key == "cmp_hi_offset_b_ua") cmp_hi_offset_b_ua = value;
         else if (key == "cmp_lo_offset_b_ua") cmp_lo_offset_b_ua = value;
         else if (key == "mdac_fs_ua") mdac_fs_ua = value;
+        else if (key == "aperture_ns") aperture_ns = value;
         else if (key == "seed") seed = $rtoi(value);
         else $fatal(1, "kokiva_model: unknown parameter %s", key);
     endtask
@@ -60,6 +62,7 @@ module kokiva_model (
         cmp_hi_offset_a_ua = 0.0;  cmp_lo_offset_a_ua = 0.0;
         cmp_hi_offset_b_ua = 0.0;  cmp_lo_offset_b_ua = 0.0;
         mdac_fs_ua = 16.0;
+        aperture_ns = 0.0;
         seed = 1;
 
         if ($value$plusargs("params=%s", file_name)) begin
@@ -100,6 +103,19 @@ module kokiva_model (
         return rms_na * 1e-3 * $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
     endfunction
 
+    // input as cell A takes it, aperture_ns before the clock edge that ends its sampling
+    real x_taken_ua, icm_taken_ua;
+
+    initial begin
+        x_taken_ua = 0.0;
+        icm_taken_ua = 0.0;
+    end
+
+    // The release of reset copies the inputs once more, in case their first value was set at time 0
+    // before these blocks waited on it.
+    always @(x_ua or rst_n) x_taken_ua <= #(aperture_ns) x_ua;
+    always @(icm_ua or rst_n) icm_taken_ua <= #(aperture_ns) icm_ua;
+
     // residues held by the cells, referred to their inputs
     real residue_a, residue_b;
     real target, holding, comparator_input;
@@ -133,7 +149,7 @@ module kokiva_model (
 
             // sampling cell's input: the converter's input or 2 r - d FS
             holding = phase_a ? residue_b : residue_a;
-            if (in_sel) target = x_ua + cm_to_diff * icm_ua;
+            if (in_sel) target = x_taken_ua + cm_to_diff * icm_taken_ua;
             else        target = 2.0 * holding;
             if (dac_en) target = target - digit * mdac_fs_ua;
             target = target + sample_noise_ua(in_sel ? noise_first_na : noise_na);
