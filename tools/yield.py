@@ -151,6 +151,8 @@ def main():
     began = time.monotonic()
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], stdout=subprocess.PIPE,
                               text=True).stdout.strip() or "unknown"
+    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!doc"]).returncode != 0:
+        revision += " with uncommitted changes"
     runs = Path(arguments.runs)
     results, commands = {}, []
     try:
