@@ -153,7 +153,7 @@ def main():
                               text=True).stdout.strip() or "unknown"
     if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!doc"]).returncode != 0:
         revision += " with uncommitted changes"
-    runs = Path(arguments.runs)
+    runs = Path(arguments.runs).resolve()
     results, commands = {}, []
     try:
         for corner in CORNERS:
