@@ -153,7 +153,7 @@ def main():
                               text=True).stdout.strip() or "unknown"
     if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":!doc"]).returncode != 0:
         revision += " with uncommitted changes"
-    runs = Path(arguments.runs).resolve()
+    runs = Path(arguments.runs)
     results, commands = {}, []
     try:
         for corner in CORNERS:
@@ -163,8 +163,9 @@ def main():
             else:
                 out.mkdir(parents=True, exist_ok=True)
                 commands.append(run_bench(corner, out))
-            worst, missing, spread, count = converters(bench_folder(out, corner), runs / "converters" / corner,
-                                                       corner, CONVERTERS)
+            # The model runs in its own folder, so it is named by absolute path.
+            worst, missing, spread, count = converters(bench_folder(out, corner),
+                                                       (runs / "converters" / corner).resolve(), corner, CONVERTERS)
             results[corner] = {"worst": worst, "summary": summary(worst, missing), "sigma": spread,
                                "samples": count}
             print(f"{corner}: " + ", ".join(f"{key} = {value:.4g}" for key, value in results[corner]["summary"].items()),
