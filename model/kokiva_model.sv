@@ -4,7 +4,8 @@
 // the residue it holds, referred to its input, so that its output into the other cell is twice that
 // residue. At every rising clock edge the registered requests decide which cell samples what: cell A
 // the input in cycle 0, otherwise the sampling cell takes twice the holding cell's residue minus the
-// MDAC's d FS, where d is decided by the comparator pair on the cell that csel selects.
+// MDAC's d FS, where d is decided by the comparator pair on the cell that csel selects. Cell A takes
+// the input as it was aperture_ns before the edge that ends its sampling.
 
 module kokiva_model (
     input  logic       clk,
