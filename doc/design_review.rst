@@ -231,10 +231,95 @@ worked through a cycle-by-cycle model of the conversion, which added M1 to M4.
    * - M4
      - moderate
      - 0.6 % at 3 sigma by area alone needs about 800 um2 memory devices, too slow to settle at 5 MHz.
-     - Size for the best DNL yield within settling and power, and report the yield; a digital gain
-       calibration through the redundant digit is the route to full yield.
-     - ``memmatch`` reports the gain spread; the model bench prints the DNL of 30 Monte Carlo converters
+     - Size for the best DNL yield within settling and power, and report the yield. The calibration
+       first named here cannot serve the 8-bit frame (T9).
+     - ``memmatch`` reports the gain spread; the model bench prints the DNL of 100 Monte Carlo
+       converters and ``make yield`` that of 1,000
        (own rows ``dnl_mc_worst``, ``dnl_mc_3sigma`` and ``mc_missing_codes``).
+
+Third review
+------------
+
+The converter as landed, with kok_mem drawn and extracted, was read again as at a design review, and
+the plan's later parts were read by a reviewer who had only the requirements and the plan. T5 to T8
+belong to the drawn views of every leaf and to the sleep mode, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - The memory devices run at gm/ID 18 to 22 and the lvt PMOS mains of the cross mirror at about 10,
+       so a cell's gain sigma is 0.38 % at tt and 0.67 % at ff. 200 model converters at ff put 14 over
+       DNL 0.75 LSB.
+     - The variance was split by device (``tools/varsplit.py``). At ff the four drain amplifiers of the
+       cross mirror dominated, so they went to 16 times the area. The PMOS mains went to l = 3 and every
+       bias source to l = 8 at four times the area. The NMOS memory devices stay at 80/2, because l = 3
+       and l = 4 missed settling (Design notes, Re-bias for matching).
+     - ``memmatch`` at tt, ss and ff on the extracted cell (gain sigma 0.32, 0.37 and 0.27 %, both rows
+       still missed and listed); ``held_output``, ``stab`` and ``codes`` kept.
+   * - T2
+     - serious
+     - The model's mismatch sigmas were typed in from an earlier run and looked up by process only.
+     - The model bench runs its own 40 fixed-seed operating-point samples of kok_mem and of the
+       comparator's static path at the corner and temperature it runs at, and fails on a missing or
+       garbled sample.
+     - The model bench at tt, ss and ff; the planted fault ``mem_device_area`` (memory devices at a
+       quarter of their area) fails ``mc_missing_codes``.
+   * - T3
+     - serious
+     - ``startup`` judged node voltages, and a bias pin moves 12.5 mV for 20 % of its current.
+     - PENDING_T3
+     - ``startup`` at tt, ss and ff.
+   * - T4
+     - moderate
+     - The memory and mirror arrays were common centroid to first order only (QDP1 at the row ends,
+       QOP1 in the middle).
+     - Roles swap between the mirrored rows, so every device of a matched set has its centroid at the
+       array centre and the same second moments.
+     - The moments that ``layout/kok_mem.py`` prints and checks (it fails on a centroid off centre or
+       unequal second moments); DRC, LVS and ``held_output`` in ``signoff/kok_mem.toml``.
+   * - T5
+     - moderate
+     - kok_mem fills 8.6 % of its area and its channel wiring puts 180 to 260 fF on the compensation
+       nodes, which hid the planted compensation slip.
+     - A hand floorplan with abutted arrays and short compensation nodes.
+     - Open: part of the drawn views of every leaf, not built yet. The slip stays a listed miss.
+   * - T6
+     - serious
+     - In sleep, the cross mirror's cascode gates slew back for 3 to 5 us after wake-up, so the first
+       code is wrong at ss while bias currents look settled.
+     - Slow nodes keep their charge or are held near their working value through sleep.
+     - Open: sleep mode not built yet.
+   * - T7
+     - serious
+     - Gating the clock generator also stops the sequencer's timer, and gating after its delay lines
+       leaves about 5 uA of MIM switching in sleep.
+     - The sequencer gets its own clock buffer and the rest of kok_clkgen is gated at the pin.
+     - Open: sleep mode not built yet.
+   * - T8
+     - serious
+     - The sequencer clocked throughout puts timed mode near 35 uW against 20 uW.
+     - The frame logic is clock-gated in sleep and the timer is a power-of-two prescaler.
+     - Open: sleep mode not built yet.
+   * - T9
+     - moderate
+     - Line M4 named a gain calibration through the redundant digit, but with eight digit cycles the
+       calibrated weights leave the last digit's half-LSB grid (worst DNL 0.51 to 0.57 LSB).
+     - The 8-bit converter meets its matching in the analog. Calibration moves to the 10-bit version.
+     - The model's mismatch rows at 8 bits; the pending reasons name no calibration.
+   * - T10
+     - moderate
+     - Every transistor bench converts DC inputs, while a full-scale tone samples about 20 ns before the
+       switch edge.
+     - PENDING_T10
+     - PENDING_T10_COVER
 
 Open questions from the first review (not shown as failures): what an asynchronous reset does inside the
 clock generator's non-overlap window, and whether the CMFB loop stays closed in hold. The clock generator
