@@ -3,8 +3,8 @@
 
 * Frame k starts at 1.6 us + k 2 us and cell A's switch opens about 200 ns later.
 * 7 periods in 16 frames (218.75 kHz), so the sixteen samples sit at sixteen distinct phases.
-* The phase puts the sample of the first frame half a phase step (1/32 period) past zero,
-* 20 ns before its switch edge, so no two samples share a code by symmetry.
+* The phase puts the first sample, taken 20 ns before its switch edge, half a phase step (1/32
+* period) past zero, so that no sample sits on a zero crossing or a peak.
 .param amplitude=15.5 tone=218.75k
 .param tone_phase={360 * (1 / 32 - tone * 1.78u)}
 

@@ -563,3 +563,20 @@ stab spent most of its time on operating points.
   from zero. With nodesets on every node it takes 8. At tt the 150 loop margins and crossovers were
   the same, and the run took 223 instead of 459 CPU-s. The 300 sweeps and the 11 decks' parsing still
   hold it far above 30 s.
+
+Start-up judged on pin voltages.
+  The startup bench judged the bias pins and regulation nodes within 1 % of their value over the last
+  200 ns, 10 us after the ramp. A pin at vdd - Vsg moves 12.5 mV for 20 % of its current, so a line
+  still 10 % low passed. startup is now a command bench (python/kokiva/settle.py) that inserts 0 V
+  probes by net name into its own copies of the netlists, because LVS keeps probes out of the drawn
+  cell: the four bias lines on the tree's side, the J sources and CMFB parts of both cells at their
+  cascodes, and the MDAC's sink and source units at their cascodes. Each current is judged within 1 %
+  of a final window, the last two frames, whose frame means must agree within 0.1 %.
+  A first cut took cycle means from a 5 ns grid, which sampled the MDAC's steering glitches at random
+  and put the sink's two frames 0.16 % apart, so the means are now integrals on the simulator's own
+  points. The CMFB parts move about 3 % between the cycles of a frame, so each cycle is compared with
+  the same cycle of the window. At ff the window's last frame took another digit path (its last
+  residue, 3.84 uA, sits near the high comparator's threshold) and moved three cycles by 1.3 %, so a
+  cycle counts as settled within the band of either window frame. At tt, ss and ff every current
+  settles 0.8 us after the ramp (cell B's CMFB parts in the first frame after reset), and the run
+  takes no longer than before (320 against 342 CPU-s at tt, run side by side).

@@ -145,7 +145,7 @@ def test_missing_switch_column_fails(edges):
 ])
 def test_garbled_table_fails(text):
     with pytest.raises(MeasurementError):
-        aperture.read_table_any(text, ("time", "vx", "xdut.s_a", "xdut.ina"))
+        aperture.read_columns(text, ("time", "vx", "xdut.s_a", "xdut.ina"))
 
 
 def test_main_fails_without_its_environment(monkeypatch):

@@ -63,6 +63,19 @@ def test_pattern_that_breaks_is_unsettled():
     assert settled == pytest.approx(2.8e-6, abs=1e-9)
 
 
+def test_either_digit_path_of_the_window_is_settled():
+    # cycles 1 to 3 of the frame move by 1.3 % and -0.65 % in every frame but the last, as at ff
+    time, values = current_wave(9.0e-6, ripple=0.0)
+    shift = {1: 0.013, 2: -0.0065, 3: -0.0065}
+    values = [value * (1 + (shift.get(int(moment / 200e-9 + 1e-9) % 10, 0.0) if moment < 18e-6 else 0.0))
+              for moment, value in zip(time, values)]
+    settled, _, _ = settle.settling(columns_with((time, values)), "current_0")
+    assert settled == 0.0
+    values = [value * (1.03 if abs(moment - 12.3e-6) < 0.1e-6 else 1.0) for moment, value in zip(time, values)]
+    settled, _, _ = settle.settling(columns_with((time, values)), "current_0")
+    assert settled == pytest.approx(2.4e-6, abs=1e-9)
+
+
 def test_short_glitch_counts_with_its_charge():
     # 1 ns at eleven times the level inside a 200 ns cycle lifts its mean by 5 %
     time = [0.0, 100e-9, 100e-9 + 1e-12, 101e-9, 101e-9 + 1e-12, 400e-9]

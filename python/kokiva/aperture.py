@@ -163,7 +163,7 @@ def measure(edges_columns, codes_columns, level, conversions=CONVERSIONS):
     }
 
 
-def read_table_any(text, needed):
+def read_columns(text, needed):
     """Columns of a wrdata file that carries only the named vectors."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) < 2:
@@ -204,7 +204,7 @@ def main():
         deck.write_text("* aperture: sixteen conversions of a coherent tone\n" + header
                         + f".include {netlist}\n.include kokiva.spice\n" + body(root / "benches/aperture.sp", root))
         run_ngspice(deck, folder)
-        edges_columns = read_table_any((folder / "aperture_edges.txt").read_text(),
+        edges_columns = read_columns((folder / "aperture_edges.txt").read_text(),
                                        ("time", "vx", "xdut.s_a", "xdut.ina"))
         codes_columns = read_table((folder / "aperture_codes.txt").read_text())
         figures = measure(edges_columns, codes_columns, vdd / 2)

@@ -163,11 +163,10 @@ def interpolate(time, values, index, at):
 
 
 def final_values(means, frames=WINDOW_FRAMES, cycles=FRAME_CYCLES, flatness=FLATNESS):
-    """Final value of each cycle of the frame over the last whole frames, their mean, and the window's start.
+    """The window's values of each cycle of the frame, their mean, the window's drift and its start.
 
-    The branches repeat once a frame (the CMFB parts move about 3 % between sample and hold), so
-    each cycle is judged against the same cycle of the frame in the window. A window whose frame
-    means differ by more than the flatness fails.
+    The window is the last whole frames. A window whose frame means differ by more than the
+    flatness fails.
     """
     count = frames * cycles
     if len(means) < count:
@@ -181,16 +180,21 @@ def final_values(means, frames=WINDOW_FRAMES, cycles=FRAME_CYCLES, flatness=FLAT
     drift = (max(frame_means) - min(frame_means)) / abs(final)
     if drift > flatness:
         raise MeasurementError(f"the final window is not flat: its frame means differ by {drift * 100:.3f} %")
-    by_phase = {}
+    phases = {}
     for offset, value in enumerate(window):
-        by_phase.setdefault((first + offset) % cycles, []).append(value)
-    phases = {phase: sum(values) / len(values) for phase, values in by_phase.items()}
+        phases.setdefault((first + offset) % cycles, []).append(value)
     return phases, final, drift, means[first][0] - CYCLE_S / 2
 
 
 def settle_time(means, phases, final, after, until, tolerance=TOLERANCE, cycles=FRAME_CYCLES):
-    """Time after `after` from which every cycle mean up to `until` stays within tolerance of the
-    final value of its own cycle in the frame; the band is a share of the frame's mean."""
+    """Time after `after` from which every cycle mean up to `until` is settled.
+
+    The branches repeat once a frame (the CMFB parts move about 3 % between sample and hold), so a
+    cycle is compared with the same cycle of the frame in the window. At ff the window's last frame
+    took another digit path (its last residue, 3.84 uA, sits near the high comparator's threshold),
+    which moved the CMFB parts of three cycles by 1.3 %, so a cycle is settled when it is within
+    the band of that cycle in any frame of the window. The band is a share of the window's mean.
+    """
     band = abs(final) * tolerance
     settled = after
     judged = 0
@@ -198,7 +202,7 @@ def settle_time(means, phases, final, after, until, tolerance=TOLERANCE, cycles=
         if moment - CYCLE_S / 2 < after - 1e-12 or moment + CYCLE_S / 2 > until + 1e-12:
             continue
         judged += 1
-        if abs(value - phases[index % cycles]) > band:
+        if min(abs(value - reference) for reference in phases[index % cycles]) > band:
             settled = max(settled, moment + CYCLE_S / 2)
     if not judged:
         raise MeasurementError("no whole cycle between the ramp and the final window")
