@@ -202,7 +202,8 @@ def main():
         local_top(root, folder)
         deck = folder / "run.sp"
         deck.write_text("* aperture: sixteen conversions of a coherent tone\n" + header
-                        + f".include {netlist}\n.include kokiva.spice\n" + body(root / "benches/aperture.sp", root))
+                        + f".include {netlist}\n.include kokiva.spice\n"
+                        + body(root / "benches/aperture.sp", root))
         run_ngspice(deck, folder)
         edges_columns = read_columns((folder / "aperture_edges.txt").read_text(),
                                        ("time", "vx", "xdut.s_a", "xdut.ina"))

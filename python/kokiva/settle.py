@@ -24,7 +24,7 @@ LINE_INSTANCE = "xbias"
 LINE_NETS = ("ib_mema", "ib_memb", "ib_cmp", "ib_mdac")
 
 # branches inside a block: the net, and the gates of the devices whose terminal on it is moved
-# J sources and CMFB parts are read at their cascodes, the MDAC units at their output devices.
+# Every branch is read at its cascode.
 BRANCH_PROBES = {
     "kok_mem": (("jp", ("vcp",)), ("jn", ("vcp",)), ("cap", ("vcp",)), ("can", ("vcp",))),
     "kok_mdac": (("nsnk", ("vcn",)), ("psrc", ("gs1", "gs2"))),
@@ -300,7 +300,8 @@ def main():
         (folder / "cells_probed.spice").write_text(insert_branch_probes(netlist, BRANCH_PROBES))
         deck = folder / "run.sp"
         deck.write_text("* startup: supply ramp with branch probes\n" + header
-                        + ".include cells_probed.spice\n.include kokiva.spice\n" + body(root / "benches/startup.sp", root))
+                        + ".include cells_probed.spice\n.include kokiva.spice\n"
+                        + body(root / "benches/startup.sp", root))
         run_ngspice(deck, folder)
         lines, figures, judged = judge(read_table((folder / "startup_wave.txt").read_text()))
     except (OSError, MeasurementError) as error:
