@@ -87,6 +87,45 @@ spans -4.81..-3.20, -5.04..-3.14 and -4.47..-2.85 uA.
    with kok_cmp from its schematic and kok_mem from its extraction, drawn by ``tools/plots.py``
    (``make plots``).
 
+Matching
+--------
+
+The memory cell is a mirror, so its devices' mismatch is not cancelled. Each cell has a gain error and
+an output offset of its own, and the model converter takes both, with the comparator thresholds, from
+fixed-seed mismatch samples that the model bench runs at its own corner. The figures below are mean
++/- 3 sigma of 30 samples of the extracted cell (memmatch, ``signoff sim signoff/kokiva.toml memmatch
+--corner tt,ss,ff``, 2026-12-23). Both rows are still missed, and the design notes give the split of
+the variance by device and the attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - cell gain error
+     - +/-0.6 %
+     - -0.98..0.96 %
+     - -1.15..1.07 %
+     - -0.74..0.85 %
+   * - cell output offset
+     - +/-1.0 uA
+     - -1.00..0.87 uA
+     - -1.22..1.06 uA
+     - -0.84..0.73 uA
+
+The DNL yield is the share of model converters that keep every code with DNL within 0.75 LSB. Over
+1,000 converters a corner (``make yield``) it is YIELD_TT at tt, YIELD_SS at ss and YIELD_FF at ff.
+
+.. figure:: plot_yield.png
+   :alt: Histogram of the worst DNL of 1,000 model converters at tt, ss and ff
+   :width: 80 %
+
+   Worst |DNL| of each of 1,000 model converters a corner, drawn by ``tools/yield.py``
+   (``make yield``), which names its run in ``doc/yield.rst``.
+
 Ports
 -----
 
@@ -129,6 +168,14 @@ at ss, from the clock generator's timing deck). The comparator's clear ends and 
 steers into the sampling cell until the next edge. The sequencer changes its requests and reads the
 latched digit on the falling edge.
 
+Cell A does not sample the input at its switch edge. The switch and the memory gate (about 2 pF) form
+an RC, so a moving input is held as it was an aperture delay earlier. A tone on transistors puts the
+delay at 11.4 ns at tt, 18.4 ns at ss and 12.0 ns at ff, and read at that instant every one of its
+sixteen codes is within 1 LSB, against 2 to 3 LSB at the edge itself (``signoff sim
+signoff/kokiva.toml aperture``, a 15.5 uA tone at 218.75 kHz, one run a corner on 2026-12-23). The
+model bench measures the delay again in its own held-output deck (11.3, 18.3 and 11.5 ns at tt, ss and
+ff), and the model samples its input that long before the edge.
+
 Memory cell layout
 ------------------
 
@@ -148,9 +195,14 @@ one channel reach met4 spines on the right, and the ten MIM capacitors stand in 
 each top plate joined to its spine on met5.
 
 The memory devices of both sides (M1, M3, M10 and M11) form one common-centroid array of two-finger
-units in four rows, with the middle two rows mirrored and a grounded dummy at each row end. The PMOS
-cross mirror is drawn the same way with dummies at vdd, and the J sources share 2 x 12 um units in two
-rows of the one vdd n-well. The four cascodes whose body is their source each sit in their own n-well.
+units in four rows, with a dummy of the array's own device at each row end. Every row holds each
+full-size device twice and each half-size copy once, and the two halves of a row mirror each other
+with p and n swapped. Every device of the set then has its centroid at the array centre and the same
+second moments (16.25 unit pitches squared across and 1.25 row pitches squared up, printed and checked
+by the script), so a gradient that curves, such as heat at 125 C, reaches every device alike. The
+PMOS cross mirror is drawn the same way (8.25 and 1.25) with dummies at vdd, and the J sources share
+2 x 12 um units in four rows of the one vdd n-well, each pair of sides with one centroid. The four
+cascodes whose body is their source each sit in their own n-well.
 
 The memory gates are the sensitive nets. gp and gn run between vss shields across every row they
 use, the switch clocks run below them across the row, and in each channel the nets of one side are
@@ -162,25 +214,25 @@ mirrored against their partners about a vss shield, so common nets couple to bot
    * - Figure
      - Value
    * - size
-     - 249.8 x 388.9 um (97,127 um2)
+     - 297.6 x 433.3 um (128,925 um2)
    * - devices
-     - 93 in the netlist (83 MOS, 10 MIM), drawn as 196 transistor cells (24 of them dummies) and
-       extracted as 405 fingers, merged into 85 multi-finger transistors for simulation
+     - 93 in the netlist (83 MOS, 10 MIM), extracted as 439 fingers, merged into 85 multi-finger
+       transistors for simulation
    * - DRC (KLayout deck and Magic full rules)
      - no errors
    * - LVS (netgen)
      - match
    * - wiring capacitance (C-only extraction, sum over nets)
-     - 10,509 fF
+     - 14,587 fF
    * - held output error, extracted, mem bench (limit 60 nA)
-     - 25.2 nA at tt, 26.0 nA at ss, 31.8 nA at ff (``signoff sim signoff/kok_mem.toml mem``, one run a
-       corner, 2026-12-22), at most 55.5 nA at the crossings (``make crossings``)
+     - 29.9 nA at tt, 28.6 nA at ss, 27.0 nA at ff (``signoff run signoff/kok_mem.toml``, one run a
+       corner, 2026-12-23), at most CROSSINGS_MAX nA at the crossings (``make crossings``)
    * - ports
      - vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb, labelled on met3
 
 The converter's benches run the extraction with its fingers merged (``make pex``). In the mem bench
 at tt its held output (I(outp) - I(outn))/2, averaged over the last 25 ns of each hold, stays within
-15 nA of 2x from -16 to +16 uA. The worst case is 25.2 nA, at x = +16 uA with a common-mode input
+14 nA of 2x from -16 to +16 uA. The worst case is 29.9 nA, at x = +16 uA with a common-mode input
 of +4 uA.
 
 .. figure:: plot_held_error.png

@@ -89,19 +89,22 @@ Gain spread against settling.
   square root. Meeting 0.6 % at 3 sigma would need about 14 times the first area, near 560 um2 a
   device and over 8 pF on the memory gate, while the first full-scale step at ff, 125 C already
   settles to 13 nA only because the copy was made smaller (it read 66.9 nA with the larger copy, that
-  is 280 um2 more gate). We stop at four times and leave the rest to the planned gain calibration
-  through the redundant digit. Eight times the area was not simulated.
+  is 280 um2 more gate). We stopped at four times and first planned a gain calibration through the
+  redundant digit for the rest. The eight digit cycles of the frame leave no digit for calibrated
+  weights, so the 8-bit converter must meet its matching in the analog (Re-bias for matching below).
+  Eight times the area was not simulated.
 
 Where the gain and offset spread comes from.
   ``tools/varsplit.py`` splits the cell's variance by device: it puts a gate offset source on each
   transistor of cell A in the memmatch circuit, solves the operating points at x = -16, 0 and +16 uA
   with 1 mV on one device at a time, and weighs each sensitivity with the kit's threshold sigma for that
-  device. The kit varies only the threshold, so the sum matches memmatch (0.40 % against 0.38 % at tt).
-  At the old sizes (memory devices 80/2, PMOS mains 96/2, drain amplifiers 4/1) the gain sigma was
-  0.40 % at tt, 0.47 % at ss and 0.68 % at ff. At tt and ss the NMOS memory devices took half of the
-  variance (M1P alone 26 to 29 %) and the four lvt PMOS mains the other half. At ff, 125 C the four
-  cross-mirror drain amplifiers took 75 %. The offset sigma (0.43 uA at tt) came 27 % from M1, 36 %
-  from the PMOS mains, 13 % from M3 and M10 and the rest from the J sources and the CMFB adjust devices.
+  device. The kit varies only the threshold, so the sum is what memmatch samples, to first order. At the
+  old sizes (memory devices 80/2, PMOS mains 96/2, drain amplifiers 4/1) the split gave a gain sigma of
+  0.44 % at tt, 0.52 % at ss and 0.75 % at ff (memmatch, 30 samples: 0.38, 0.44 and 0.67 %). At tt and
+  ss the NMOS memory devices took 60 % of the variance (M1P and M1N 20 % each, M3 and M10 5 % each)
+  and the four lvt PMOS mains 40 %. At ff, 125 C the four cross-mirror drain amplifiers took 75 %. The
+  offset sigma (0.43 uA at tt) came 27 % from M1, 36 % from the PMOS mains, 13 % from M3 and M10 and
+  the rest from the J sources and the CMFB adjust devices.
 
   The ff figure is 1.8 times the tt one because of the drain amplifiers, not the mains' threshold. At
   ff, 125 C the lvt threshold is near 0.15 V, so a main's overdrive (about 0.3 V) is larger than the Vsd
@@ -109,8 +112,10 @@ Where the gain and offset spread comes from.
   its Vsd, and a 4/1 amplifier has 5.4 mV of threshold sigma, which moves one main's Vsd against the
   other's. At tt and ss the mains are saturated and the amplifiers barely count.
 
-  M1P shows a gain sensitivity ten times that of M1N in this circuit, while their offsets are equal and
-  opposite. We did not trace why, so the split is quoted as measured.
+Variance split with the wrong digit.
+  The first split set the digit of the x = -16 uA case to 0 instead of -1, so cell B's p side ran
+  starved, cell A's n output sat at 0.39 V instead of VX, and M1P seemed to carry ten times the gain
+  sensitivity of M1N. The split now uses memmatch's digits (-1, 0, +1), and the two sides agree.
 
 Re-bias for matching.
   The amplifiers went to 16/4 (16 times the area at the same W/L, so the same Vsg) and their 0.5 uA sinks
@@ -142,13 +147,14 @@ Re-bias for matching.
   The PMOS mains at 96/3 read 28.6 and 27.0 nA at ss and ff on the extracted cell.
 
 What is left of the gain spread.
-  After the re-bias the NMOS devices carry about 70 % of the gain variance at tt and ss. At a fixed
-  time constant and current the mirror error of a device falls only with the square root of gm/ID,
-  and the memory gate may not rise above about 0.74 V at ss, 1.62 V, -40 C with an NMOS switch, so
-  lengthening them costs settling we do not have (the l = 3 and l = 4 attempts above). Reaching
-  0.2 % a cell needs both a complementary switch, which frees the gate for gm/ID near 6, and about
-  half as much current again in J. Our estimate from the split is 0.22 to 0.24 % with the switch alone.
-  Neither was built here, and mem_gain_match stays in the pending list.
+  After the re-bias the split gives 0.39 %, 0.45 % and 0.34 % at tt, ss and ff, and the NMOS devices
+  carry 75 to 80 % of the gain variance (M1P and M1N 23 to 26 % each). At a fixed time constant and
+  current the mirror error of a device falls only with the square root of gm/ID, and the memory gate
+  may not rise above about 0.74 V at ss, 1.62 V, -40 C with an NMOS switch, so lengthening the devices
+  costs settling we do not have (the l = 3 and l = 4 attempts above). A complementary switch would free
+  the gate for gm/ID near 6 at the same time constant, which the split puts at about 0.27 % at tt.
+  Half as much current again in J on top of that gives about 0.22 %, so the PMOS mains would need more
+  area as well to reach 0.2 %. None of this was built here, and mem_gain_match stays in the pending list.
 
 Common-mode step at the start of each sample.
   The cell sees the mirror's common mode only while it samples, so in the Icm = +4 uA case every
@@ -394,7 +400,8 @@ DNL at 3 sigma of mismatch over the bound.
   fixed-seed converters the worst DNL is 0.66, 0.60 and 0.69 LSB and mean plus 3 sigma is 0.66, 0.73
   and 0.77 LSB, with no missing code. With the schematic's sigmas (clean-clone run of d3384fa) the
   same cases read 1.23, 1.21 and 2.11 LSB. This is not fixed. It is the same spread as the
-  mem_gain_match row, whose planned answer is a digital gain calibration through the redundant digit.
+  mem_gain_match row, which the re-bias of the memory cell works on (Memory cell, Re-bias for
+  matching), since the 8-bit frame has no digit to spare for a gain calibration.
 
 Noise of one sample over its budget.
   The model draws 33.0, 27.9 and 32.1 nA rms for each sample from the other cell at tt, ss and ff

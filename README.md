@@ -114,8 +114,9 @@ The project's tests (the Python and RTL tests, then `signoff run` whole on every
 
 Other targets, outside CI: `make crossings` runs each block's shortest testbench at the crossings of
 the process, supply, temperature and passive ranges (writes `doc/crossings.rst`), `make plots` runs
-the model, mem and cmp testbenches and draws the datasheet's curves, and `make flow` routes the
-sequencer alone. `make layout` and `make pex` draw kok_mem and extract it, and `make test` runs them
+the model, mem and cmp testbenches and draws the datasheet's curves, `make yield` runs 1,000 model
+converters a corner from the model bench's own mismatch samples (writes `doc/yield.rst`), and
+`make flow` routes the sequencer alone. `make layout` and `make pex` draw kok_mem and extract it, and `make test` runs them
 first.
 
 All of them need the tools installed on this kind of machine: ngspice 45 with XSPICE and `ivlng`, Icarus
@@ -193,10 +194,12 @@ its start and was not compared at 1e-4.
 | `rtl/` | `kokiva_seq.sv`, the sequencer with redundant-digit correction, and its Makefile |
 | `model/` | `kokiva_model.sv`, the real-number model around the unchanged sequencer, and its stimulus testbench |
 | `flow/` | the sequencer's ORFS design files (sky130hd) and `run.py`, which routes it and prints its slack, violations and power |
-| `benches/` | ngspice decks: conv, mem, memmatch, cmp, mdac, topshift, stab, startup, overrange, and the model's noise deck |
-| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling, over-range recovery, DNL, INL and SNDR; the drivers of the command testbenches conv, cmp, stab, topshift, model and logic |
+| `benches/` | ngspice decks: conv, mem, memmatch, cmp, mdac, topshift, stab, startup, overrange, aperture, and the model's noise deck |
+| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling on branch currents, over-range recovery, aperture delay, DNL, INL and SNDR; the drivers of the command testbenches conv, cmp, stab, topshift, startup, aperture, model and logic |
 | `tools/merge_fingers.py` | merges the extracted cell's fingers into multi-finger transistors (`make pex`) |
 | `tools/gmid.py` | generator of the gm/ID tables in `doc/gmid/` (ngspice DC sweeps of the kit's models) |
+| `tools/varsplit.py` | the memory cell's gain and offset variance split by device, from threshold sensitivities at tt, ss and ff |
+| `tools/yield.py` | generator of `doc/yield.rst` and `doc/plot_yield.png`, the DNL yield of 1,000 model converters a corner (`make yield`) |
 | `tools/crossings.py` | generator of `doc/crossings.rst`, with the crossing corners in `tools/crossings.toml` |
 | `tools/plots.py` | generator of the datasheet's curves `doc/plot_*.png` from the runs of `make plots` in `build/plots/` |
 | `signoff/` | configurations (`kokiva.toml` for the converter, `kok_mem.toml` for the drawn cell), locked limits, pending list |
