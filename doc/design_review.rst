@@ -271,11 +271,13 @@ belong to the drawn views of every leaf and to the sleep mode, which are not bui
        comparator's static path at the corner and temperature it runs at, and fails on a missing or
        garbled sample.
      - The model bench at tt, ss and ff; the planted fault ``mem_device_area`` (memory devices at a
-       quarter of their area) fails ``mc_missing_codes``.
+       quarter of their area) fails ``dnl_mc_3sigma``.
    * - T3
      - serious
      - ``startup`` judged node voltages, and a bias pin moves 12.5 mV for 20 % of its current.
-     - PENDING_T3
+     - ``startup`` is a command testbench that inserts 0 V probes by net name into its own copy of the
+       netlists and judges the bias lines, both cells' J sources and CMFB parts and the MDAC's units,
+       each within 1 % of a final window of two frames that must agree within 0.1 %.
      - ``startup`` at tt, ss and ff.
    * - T4
      - moderate
@@ -318,8 +320,10 @@ belong to the drawn views of every leaf and to the sleep mode, which are not bui
      - moderate
      - Every transistor bench converts DC inputs, while a full-scale tone samples about 20 ns before the
        switch edge.
-     - PENDING_T10
-     - PENDING_T10_COVER
+     - The datasheet's timing gives the aperture delay, and the model samples its input that delay
+       before the switch edge, measured in the model bench's own held-output deck.
+     - ``aperture``, sixteen conversions of a 15.5 uA tone on transistors at tt, ss and ff (own row
+       ``aperture_code_error``): 11.4, 18.4 and 12.0 ns, every code within 1 LSB at that instant.
 
 Open questions from the first review (not shown as failures): what an asynchronous reset does inside the
 clock generator's non-overlap window, and whether the CMFB loop stays closed in hold. The clock generator

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from kokiva.conv_codes import MeasurementError, ideal_code, read_table
+from kokiva.stab import logical_lines
 from kokiva.topshift import body, local_top, run_ngspice
 
 RAMP_END_S = 10e-6
@@ -32,17 +33,6 @@ BRANCH_PROBES = {
 
 
 # netlist copies with probes
-
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def mos_nodes(fields):
     """Positions of drain, gate and source in a MOS instance line, or None for any other line."""
