@@ -8,7 +8,7 @@ first 100 are the bench's converters. A converter counts as good when the worst 
 noise-free ramp is within 0.75 LSB and it gives every code. The StrongARM latch's own offset is not
 in the samples.
 
-Run on 2026-12-23 from revision f9bd2f7, 78 minutes of CPU time and 21 minutes of wall time with 6 Icarus runs at a time.
+Run on 2026-12-23 from revision b32b728, 78 minutes of CPU time and 18 minutes of wall time with 6 Icarus runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -22,25 +22,25 @@ Run on 2026-12-23 from revision f9bd2f7, 78 minutes of CPU time and 21 minutes o
      - Threshold sigma (hi, lo)
    * - tt
      - 100.0 % (1000 of 1000)
-     - 0.72 LSB
+     - 0.66 LSB
      - 0.55 LSB
      - 0
-     - 0.363 %, 0.379 uA
-     - 0.224, 0.175 uA
+     - 0.357 %, 0.302 uA
+     - 0.144, 0.176 uA
    * - ss
-     - 99.6 % (996 of 1000)
-     - 0.81 LSB
-     - 0.66 LSB
+     - 99.8 % (998 of 1000)
+     - 0.75 LSB
+     - 0.63 LSB
      - 0
-     - 0.426 %, 0.460 uA
-     - 0.267, 0.211 uA
+     - 0.411 %, 0.368 uA
+     - 0.169, 0.201 uA
    * - ff
-     - 95.4 % (954 of 1000)
-     - 1.00 LSB
-     - 0.93 LSB
-     - 1
-     - 0.650 %, 0.377 uA
-     - 0.186, 0.144 uA
+     - 100.0 % (1000 of 1000)
+     - 0.63 LSB
+     - 0.49 LSB
+     - 0
+     - 0.302 %, 0.257 uA
+     - 0.121, 0.153 uA
 
 The sigmas are those of the bench's samples at the corner (40 a corner). The runs that made this file:
 
