@@ -7,7 +7,7 @@ temperature and passive ranges, outside CI. The lines below are the bench's own 
 ``signoff sim``, failures included. kok_mem was simulated as extracted from its layout (``make pex``),
 the other blocks as schematics with estimated wire loads.
 
-Run on 2026-12-22 from revision 5bc4db4.
+Run on 2026-12-23 from revision de9ca67.
 
 .. list-table::
    :header-rows: 1
@@ -30,17 +30,17 @@ Run on 2026-12-22 from revision 5bc4db4.
 mem: kok_mem, held output, with kok_cmp's legs as the copies' load
 ------------------------------------------------------------------
 
-``signoff sim tools/crossings.toml mem --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings/mem`` ended with exit code 0.
+``signoff sim tools/crossings.toml mem --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings/mem`` ended with exit code 1.
 
 ::
 
-   mem ss_1v62_125c: heldp=-3.2055e-05..3.1932e-05, heldn=-3.2053e-05..3.1932e-05, legp=-1.3284e-05..1.585e-05, legn=-1.3284e-05..1.5852e-05, held_err_na=55.495, held_cm_na=61.6, copy_cm_ua=1.2836, gain_err_pct=-0.021094, copy_gain_err_pct=-8.952, supply=0.0002884, cell_current_ua=288.4, vs=1.62, vg=0.60873, vtg=1.1969, vts=0.60873, sw_ov_mv=423.06
-   mem ff_1v62_125c: heldp=-3.2136e-05..3.1922e-05, heldn=-3.2131e-05..3.1927e-05, legp=-1.6309e-05..1.5395e-05, legn=-1.6305e-05..1.5394e-05, held_err_na=31.1, held_cm_na=104.5, copy_cm_ua=1.7612, gain_err_pct=0.089984, copy_gain_err_pct=-0.93448, supply=0.00029161, cell_current_ua=291.61, vs=1.62, vg=0.57695, vtg=1.0291, vts=0.57695, sw_ov_mv=590.85
-   mem ss_1v98_m40c: heldp=-3.1985e-05..3.1986e-05, heldn=-3.1988e-05..3.1983e-05, legp=-1.512e-05..1.6105e-05, legn=-1.5122e-05..1.6104e-05, held_err_na=25.015, held_cm_na=3.2805, copy_cm_ua=0.52085, gain_err_pct=-0.045625, copy_gain_err_pct=-2.4201, supply=0.00028917, cell_current_ua=289.17, vs=1.98, vg=0.70155, vtg=1.4303, vts=0.70155, sw_ov_mv=549.65
-   mem ss_1v98_125c: heldp=-3.2061e-05..3.1939e-05, heldn=-3.2057e-05..3.1942e-05, legp=-1.6094e-05..1.5831e-05, legn=-1.6093e-05..1.5834e-05, held_err_na=54.155, held_cm_na=59.695, copy_cm_ua=0.22661, gain_err_pct=-0.0010156, copy_gain_err_pct=-0.23077, supply=0.00028968, cell_current_ua=289.68, vs=1.98, vg=0.60887, vtg=1.1971, vts=0.60887, sw_ov_mv=782.91
-   mem ss_rc_low: heldp=-3.1985e-05..3.1977e-05, heldn=-3.1989e-05..3.1972e-05, legp=-1.4981e-05..1.6239e-05, legn=-1.4983e-05..1.6236e-05, held_err_na=21.11, held_cm_na=7.006, copy_cm_ua=0.62936, gain_err_pct=-0.061148, copy_gain_err_pct=-2.4422, supply=0.00028753, cell_current_ua=287.53, vs=1.62, vg=0.70135, vtg=1.4301, vts=0.70135, sw_ov_mv=189.87
-   mem ff_rc_high: heldp=-3.2164e-05..3.1931e-05, heldn=-3.2158e-05..3.1934e-05, legp=-1.892e-05..1.5376e-05, legn=-1.8903e-05..1.5373e-05, held_err_na=49.09, held_cm_na=114.87, copy_cm_ua=1.9406, gain_err_pct=0.14624, copy_gain_err_pct=7.1443, supply=0.00029278, cell_current_ua=292.78, vs=1.98, vg=0.57731, vtg=1.0295, vts=0.57731, sw_ov_mv=950.47
-   row held_output, met on the schematic: 55.495 nA (at most 60) at ss_1v62_125c; 6 values from 21.11 to 55.495
+   mem ss_1v62_125c: heldp=-3.2055e-05..3.1926e-05, heldn=-3.2055e-05..3.1922e-05, legp=-1.3013e-05..1.5943e-05, legn=-1.3011e-05..1.5937e-05, held_err_na=63.74, held_cm_na=66.44, copy_cm_ua=1.469, gain_err_pct=-0.032391, copy_gain_err_pct=-9.5249, supply=0.00028817, cell_current_ua=288.18, vs=1.62, vg=0.60869, vtg=1.1969, vts=0.60869, sw_ov_mv=423.11
+   mem ff_1v62_125c: heldp=-3.2131e-05..3.1922e-05, heldn=-3.2127e-05..3.1915e-05, legp=-1.5765e-05..1.5651e-05, legn=-1.5761e-05..1.564e-05, held_err_na=24.535, held_cm_na=107.82, copy_cm_ua=1.2988, gain_err_pct=0.074664, copy_gain_err_pct=-1.8485, supply=0.00028922, cell_current_ua=289.23, vs=1.62, vg=0.57673, vtg=1.0289, vts=0.57673, sw_ov_mv=591.09
+   mem ss_1v98_m40c: heldp=-3.1983e-05..3.1988e-05, heldn=-3.1985e-05..3.1984e-05, legp=-1.5292e-05..1.6042e-05, legn=-1.5294e-05..1.6041e-05, held_err_na=28.545, held_cm_na=3.887, copy_cm_ua=0.38613, gain_err_pct=-0.046344, copy_gain_err_pct=-2.0797, supply=0.00028953, cell_current_ua=289.53, vs=1.98, vg=0.70149, vtg=1.4303, vts=0.70149, sw_ov_mv=549.71
+   mem ss_1v98_125c: heldp=-3.2068e-05..3.1929e-05, heldn=-3.2066e-05..3.1931e-05, legp=-1.593e-05..1.5922e-05, legn=-1.5924e-05..1.5922e-05, held_err_na=62.655, held_cm_na=69.545, copy_cm_ua=0.11711, gain_err_pct=-0.0057734, copy_gain_err_pct=-0.47147, supply=0.00028924, cell_current_ua=289.24, vs=1.98, vg=0.60879, vtg=1.197, vts=0.60879, sw_ov_mv=783
+   mem ss_rc_low: heldp=-3.1986e-05..3.1978e-05, heldn=-3.1989e-05..3.1974e-05, legp=-1.5151e-05..1.6155e-05, legn=-1.5153e-05..1.6153e-05, held_err_na=19.65, held_cm_na=6.034, copy_cm_ua=0.50247, gain_err_pct=-0.057, copy_gain_err_pct=-2.1696, supply=0.00028822, cell_current_ua=288.22, vs=1.62, vg=0.70133, vtg=1.4301, vts=0.70133, sw_ov_mv=189.89
+   mem ff_rc_high: heldp=-3.2164e-05..3.1919e-05, heldn=-3.216e-05..3.1913e-05, legp=-1.8333e-05..1.5627e-05, legn=-1.8314e-05..1.561e-05, held_err_na=39.91, held_cm_na=125.3, copy_cm_ua=1.4882, gain_err_pct=0.12267, copy_gain_err_pct=6.0688, supply=0.00029017, cell_current_ua=290.17, vs=1.98, vg=0.57706, vtg=1.0293, vts=0.57706, sw_ov_mv=950.73
+   row held_output, missed on the schematic: 63.74 nA (at most 60) at ss_1v62_125c; 6 values from 19.65 to 63.74, 2 outside
    Not a sign-off. Schematic of kok_cmp; runs in build/crossings/mem/spec
 
 cmp: kok_cmp through the memory cells' copy path, means only (no mismatch samples)
@@ -51,11 +51,11 @@ cmp: kok_cmp through the memory cells' copy path, means only (no mismatch sample
 ::
 
    cmp ss_1v62_125c: hi_from_below_ua=4.2188, hi_from_above_ua=3.9062, thr_hi_ua=4.2188, lo_from_below_ua=-3.9062, lo_from_above_ua=-4.2188, thr_lo_ua=-4.2188
-   cmp ff_1v62_125c: hi_from_below_ua=4.0312, hi_from_above_ua=3.7812, thr_hi_ua=3.7812, lo_from_below_ua=-3.7812, lo_from_above_ua=-4.0312, thr_lo_ua=-3.7812
-   cmp ss_1v98_m40c: hi_from_below_ua=4.0938, hi_from_above_ua=4.0312, thr_hi_ua=4.0938, lo_from_below_ua=-4.0312, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
-   cmp ss_1v98_125c: hi_from_below_ua=4.0312, hi_from_above_ua=3.9062, thr_hi_ua=3.9062, lo_from_below_ua=-3.9062, lo_from_above_ua=-4.0312, thr_lo_ua=-3.9062
-   cmp ss_rc_low: hi_from_below_ua=4.0938, hi_from_above_ua=4.0312, thr_hi_ua=4.0938, lo_from_below_ua=-4.0938, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
-   cmp ff_rc_high: hi_from_below_ua=3.8438, hi_from_above_ua=3.5938, thr_hi_ua=3.5938, lo_from_below_ua=-3.5938, lo_from_above_ua=-3.8438, thr_lo_ua=-3.5938
+   cmp ff_1v62_125c: hi_from_below_ua=3.9688, hi_from_above_ua=3.7812, thr_hi_ua=3.7812, lo_from_below_ua=-3.7812, lo_from_above_ua=-3.9688, thr_lo_ua=-3.7812
+   cmp ss_1v98_m40c: hi_from_below_ua=4.0938, hi_from_above_ua=3.9688, thr_hi_ua=4.0938, lo_from_below_ua=-3.9688, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
+   cmp ss_1v98_125c: hi_from_below_ua=4.0938, hi_from_above_ua=3.8438, thr_hi_ua=3.8438, lo_from_below_ua=-3.8438, lo_from_above_ua=-4.0938, thr_lo_ua=-3.8438
+   cmp ss_rc_low: hi_from_below_ua=4.0938, hi_from_above_ua=4.0312, thr_hi_ua=4.0938, lo_from_below_ua=-4.0312, lo_from_above_ua=-4.0938, thr_lo_ua=-4.0938
+   cmp ff_rc_high: hi_from_below_ua=3.9062, hi_from_above_ua=3.5938, thr_hi_ua=3.5938, lo_from_below_ua=-3.5938, lo_from_above_ua=-3.9062, thr_lo_ua=-3.5938
    Not a sign-off. Schematic of kok_cmp; runs in build/crossings/cmp/spec
 
 mdac: kok_mdac and kok_bias, MDAC full scale

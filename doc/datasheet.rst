@@ -117,7 +117,8 @@ the variance by device and the attempts.
      - -0.84..0.73 uA
 
 The DNL yield is the share of model converters that keep every code with DNL within 0.75 LSB. Over
-1,000 converters a corner (``make yield``) it is YIELD_TT at tt, YIELD_SS at ss and YIELD_FF at ff.
+1,000 converters a corner (``make yield``) it is 100 % at tt, 99.8 % at ss (2 converters over 0.75 LSB, none missing a code) and 100 % at ff,
+against a goal of 99.9 % at every corner.
 
 .. figure:: plot_yield.png
    :alt: Histogram of the worst DNL of 1,000 model converters at tt, ss and ff

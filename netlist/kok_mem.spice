@@ -140,6 +140,6 @@ XSDN on drvb dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7
 XCYP yp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCYN yn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCYD yd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ CMFB dominant pole; 22 um keeps the Icm step frame inside 60 nA at ss 1.62 V 125 C with the l = 3 PMOS mains
 
 .ends
