@@ -7,7 +7,7 @@ temperature and passive ranges, outside CI. The lines below are the bench's own 
 ``signoff sim``, failures included. kok_mem was simulated as extracted from its layout (``make pex``),
 the other blocks as schematics with estimated wire loads.
 
-Run on 2026-12-23 from revision de9ca67.
+Run on 2026-12-23 from revision 9e4f5c4.
 
 .. list-table::
    :header-rows: 1
@@ -30,17 +30,17 @@ Run on 2026-12-23 from revision de9ca67.
 mem: kok_mem, held output, with kok_cmp's legs as the copies' load
 ------------------------------------------------------------------
 
-``signoff sim tools/crossings.toml mem --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings/mem`` ended with exit code 1.
+``signoff sim tools/crossings.toml mem --corner ss_1v62_125c,ff_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ss_rc_low,ff_rc_high --samples 0 -j 4 --out build/crossings/mem`` ended with exit code 0.
 
 ::
 
-   mem ss_1v62_125c: heldp=-3.2055e-05..3.1926e-05, heldn=-3.2055e-05..3.1922e-05, legp=-1.3013e-05..1.5943e-05, legn=-1.3011e-05..1.5937e-05, held_err_na=63.74, held_cm_na=66.44, copy_cm_ua=1.469, gain_err_pct=-0.032391, copy_gain_err_pct=-9.5249, supply=0.00028817, cell_current_ua=288.18, vs=1.62, vg=0.60869, vtg=1.1969, vts=0.60869, sw_ov_mv=423.11
-   mem ff_1v62_125c: heldp=-3.2131e-05..3.1922e-05, heldn=-3.2127e-05..3.1915e-05, legp=-1.5765e-05..1.5651e-05, legn=-1.5761e-05..1.564e-05, held_err_na=24.535, held_cm_na=107.82, copy_cm_ua=1.2988, gain_err_pct=0.074664, copy_gain_err_pct=-1.8485, supply=0.00028922, cell_current_ua=289.23, vs=1.62, vg=0.57673, vtg=1.0289, vts=0.57673, sw_ov_mv=591.09
-   mem ss_1v98_m40c: heldp=-3.1983e-05..3.1988e-05, heldn=-3.1985e-05..3.1984e-05, legp=-1.5292e-05..1.6042e-05, legn=-1.5294e-05..1.6041e-05, held_err_na=28.545, held_cm_na=3.887, copy_cm_ua=0.38613, gain_err_pct=-0.046344, copy_gain_err_pct=-2.0797, supply=0.00028953, cell_current_ua=289.53, vs=1.98, vg=0.70149, vtg=1.4303, vts=0.70149, sw_ov_mv=549.71
-   mem ss_1v98_125c: heldp=-3.2068e-05..3.1929e-05, heldn=-3.2066e-05..3.1931e-05, legp=-1.593e-05..1.5922e-05, legn=-1.5924e-05..1.5922e-05, held_err_na=62.655, held_cm_na=69.545, copy_cm_ua=0.11711, gain_err_pct=-0.0057734, copy_gain_err_pct=-0.47147, supply=0.00028924, cell_current_ua=289.24, vs=1.98, vg=0.60879, vtg=1.197, vts=0.60879, sw_ov_mv=783
-   mem ss_rc_low: heldp=-3.1986e-05..3.1978e-05, heldn=-3.1989e-05..3.1974e-05, legp=-1.5151e-05..1.6155e-05, legn=-1.5153e-05..1.6153e-05, held_err_na=19.65, held_cm_na=6.034, copy_cm_ua=0.50247, gain_err_pct=-0.057, copy_gain_err_pct=-2.1696, supply=0.00028822, cell_current_ua=288.22, vs=1.62, vg=0.70133, vtg=1.4301, vts=0.70133, sw_ov_mv=189.89
-   mem ff_rc_high: heldp=-3.2164e-05..3.1919e-05, heldn=-3.216e-05..3.1913e-05, legp=-1.8333e-05..1.5627e-05, legn=-1.8314e-05..1.561e-05, held_err_na=39.91, held_cm_na=125.3, copy_cm_ua=1.4882, gain_err_pct=0.12267, copy_gain_err_pct=6.0688, supply=0.00029017, cell_current_ua=290.17, vs=1.98, vg=0.57706, vtg=1.0293, vts=0.57706, sw_ov_mv=950.73
-   row held_output, missed on the schematic: 63.74 nA (at most 60) at ss_1v62_125c; 6 values from 19.65 to 63.74, 2 outside
+   mem ss_1v62_125c: heldp=-3.2055e-05..3.1922e-05, heldn=-3.2054e-05..3.1918e-05, legp=-1.3012e-05..1.5944e-05, legn=-1.3009e-05..1.5939e-05, held_err_na=57.625, held_cm_na=68.205, copy_cm_ua=1.4683, gain_err_pct=-0.039992, copy_gain_err_pct=-9.5248, supply=0.00028821, cell_current_ua=288.21, vs=1.62, vg=0.60851, vtg=1.1967, vts=0.60851, sw_ov_mv=423.3
+   mem ff_1v62_125c: heldp=-3.2126e-05..3.1913e-05, heldn=-3.2122e-05..3.1906e-05, legp=-1.5759e-05..1.5649e-05, legn=-1.5754e-05..1.5637e-05, held_err_na=17.64, held_cm_na=110.2, copy_cm_ua=1.3003, gain_err_pct=0.052812, copy_gain_err_pct=-1.8756, supply=0.00028928, cell_current_ua=289.28, vs=1.62, vg=0.57659, vtg=1.0288, vts=0.57659, sw_ov_mv=591.23
+   mem ss_1v98_m40c: heldp=-3.1982e-05..3.199e-05, heldn=-3.1984e-05..3.1985e-05, legp=-1.5292e-05..1.6042e-05, legn=-1.5294e-05..1.6041e-05, held_err_na=21.975, held_cm_na=3.7845, copy_cm_ua=0.38588, gain_err_pct=-0.046148, copy_gain_err_pct=-2.0802, supply=0.00028952, cell_current_ua=289.52, vs=1.98, vg=0.70143, vtg=1.4302, vts=0.70143, sw_ov_mv=549.77
+   mem ss_1v98_125c: heldp=-3.2065e-05..3.1922e-05, heldn=-3.2063e-05..3.1925e-05, legp=-1.5925e-05..1.5923e-05, legn=-1.5919e-05..1.5923e-05, held_err_na=54.635, held_cm_na=71.375, copy_cm_ua=0.11702, gain_err_pct=-0.018836, copy_gain_err_pct=-0.48497, supply=0.00028927, cell_current_ua=289.27, vs=1.98, vg=0.60862, vtg=1.1968, vts=0.60862, sw_ov_mv=783.18
+   mem ss_rc_low: heldp=-3.1985e-05..3.198e-05, heldn=-3.1988e-05..3.1976e-05, legp=-1.5151e-05..1.6155e-05, legn=-1.5153e-05..1.6153e-05, held_err_na=19.58, held_cm_na=5.9575, copy_cm_ua=0.50157, gain_err_pct=-0.056711, copy_gain_err_pct=-2.1713, supply=0.00028822, cell_current_ua=288.22, vs=1.62, vg=0.70128, vtg=1.4301, vts=0.70128, sw_ov_mv=189.94
+   mem ff_rc_high: heldp=-3.2164e-05..3.1912e-05, heldn=-3.2159e-05..3.1907e-05, legp=-1.8333e-05..1.5626e-05, legn=-1.8312e-05..1.5609e-05, held_err_na=35.635, held_cm_na=128.62, copy_cm_ua=1.4893, gain_err_pct=0.1106, copy_gain_err_pct=6.0645, supply=0.00029023, cell_current_ua=290.23, vs=1.98, vg=0.57689, vtg=1.0291, vts=0.57689, sw_ov_mv=950.91
+   row held_output, met on the schematic: 57.625 nA (at most 60) at ss_1v62_125c; 6 values from 17.64 to 57.625
    Not a sign-off. Schematic of kok_cmp; runs in build/crossings/mem/spec
 
 cmp: kok_cmp through the memory cells' copy path, means only (no mismatch samples)

@@ -227,7 +227,7 @@ mirrored against their partners about a vss shield, so common nets couple to bot
      - 14,587 fF
    * - held output error, extracted, mem bench (limit 60 nA)
      - 29.9 nA at tt, 28.6 nA at ss, 27.0 nA at ff (``signoff run signoff/kok_mem.toml``, one run a
-       corner, 2026-12-23), at most CROSSINGS_MAX nA at the crossings (``make crossings``)
+       corner, 2026-12-23), at most 57.6 nA at the crossings (``make crossings``)
    * - ports
      - vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb, labelled on met3
 

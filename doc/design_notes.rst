@@ -122,7 +122,8 @@ Re-bias for matching.
   to 2/8. The PMOS mains went to l = 3 at the same width (gm/ID 10 to 8.5 at tt, 12 to 10.5 at ss), and
   every source on the ibias line to l = 8 at twice the width, four times the area at the same density
   (gm/ID 7.7). The NMOS memory devices stay at 80/2. Cell current (288 uA) and the loop margins are
-  unchanged (stab at tt, ss, ff, schematic: 63.6, 67.5, 61.6 and 49.9, 52.4, 47.9 degrees). The drawn
+  unchanged (stab at tt, ss, ff on the schematic: 63.6, 67.5, 61.6 degrees for the CMFB and 49.9,
+  52.4, 47.9 for the regulation, before the CMFB capacitor change below). The drawn
   cell grew from 97,127 to 128,925 um2, mostly in the bias rows and the mirror array.
 
   memmatch on the extracted cell (signoff sim, 30 samples a corner) now gives a gain sigma of 0.324,
@@ -145,6 +146,16 @@ Re-bias for matching.
     and 51.7 nA at ss.
 
   The PMOS mains at 96/3 read 28.6 and 27.0 nA at ss and ff on the extracted cell.
+
+Common-mode step frame at the hot ss crossings after the re-bias.
+  With the PMOS mains at l = 3 the cross mirror answers the Icm = +4 uA step more slowly, and on the
+  extracted cell that frame read 63.7 nA at ss, 1.62 V, 125 C and 62.7 nA at ss, 1.98 V, 125 C
+  (``make crossings``), against 55.5 and 54.2 nA before. The J sources at their old size gave the same
+  63.3 nA, so they were not the cause. The CMFB capacitor XCCM went from 24 to 22 um, which brings the
+  frame to 57.6 and 54.6 nA extracted, and to 43.8 nA at worst on the schematic over all six crossings,
+  so the 25 % kept for extraction is now there. The CMFB margin falls from 63.7 to 61.3 degrees at tt
+  and from 61.7 to 59.1 degrees at ff (stab on the extracted cell). 20 um read 50.6 nA but took the
+  margin at tt to 58.8 degrees, under the plan's 60.
 
 What is left of the gain spread.
   After the re-bias the split gives 0.39 %, 0.45 % and 0.34 % at tt, ss and ff, and the NMOS devices
