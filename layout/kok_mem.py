@@ -160,10 +160,8 @@ ROWS = [
           "XSDN XSDN XSON XSON XSDN XSDN XSON XSON XKEN XKN".split()),
     ("w", "XQDP2 XQOP2 XQON2 XQDN2".split()),
     *[("p", row) for row in array_rows(MIRROR, "DUMMY_P")],
-    ("p", "XLF XDB1 XBP1 XJP1 XJN1 XBN1 XDB1".split()),
-    ("p", "XVF1 XBN1 XBP1 XPB1 XCR1 XBP1 XBN1".split()),
-    ("p", "XALP1 XDJ1 XBN1 XJN1 XJP1 XBP1".split()),
-    ("p", "XALN1 XDB1 XPB1 XCR1 XDJ1 XDB1".split()),
+    ("p", "XLF XVF1 XDB1 XBP1 XBN1 XJP1 XPB1 XALP1".split()),
+    ("p", "XALN1 XCR1 XDJ1 XJN1 XBN1 XBP1 XDB1".split()),
     ("p", "XALP2 XADP XAOP XBP2 XDB2 XCBP XJP2 XCAP XQCP2 XCD XPB2 XDJ2 XCR2 XCAN XQCN2 XJN2 XCBN "
           "XLD XVF2 XBN2 XAON XADN XALN2".split()),
 ]

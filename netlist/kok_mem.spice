@@ -4,27 +4,27 @@
 
 * local bias
 * The line is taken straight into the unit diode, so the pin sits at vdd - Vsg.
-XPB1 nb1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ unit source, 8 uA at gm/ID 7.7 (tt), 384 um2: every J source is this unit, four times the old area against the offset
+XPB1 nb1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit source, 8 uA, l=4 for matching of every J source
 XPB2 ibias vcp nb1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit cascode
 
 * PMOS cascode gate
 * XLF is left without a cascode so that the bias cannot rest with vcp at vdd.
-XLF nl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ quarter unit, 2 uA
+XLF nl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XLN nl nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS bias for the sinks below
 XLS vcp nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLD vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/9 of the cascode density, unit Vsd 0.31 to 0.38 V over corners
 
 * VX replica and the cascode gate vfvf
-XVF1 vf1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ quarter unit, 2 uA
+XVF1 vf1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XVF2 vfvf vcp vf1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XVFT vfvf vfvf vfw vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drops the replica cascode to the Vds of the input cascode
 XVFC vfw vfvf vxr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the input cascode
 XVFA vxr vxr vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of the cascode amplifier
 
 * local dump
-XDJ1 dj ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 8 uA
+XDJ1 dj ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8 uA
 XDJ2 dump vcp dj vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDB1 db ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 16 uA, cascode gm against the load of both outputs
+XDB1 db ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 16 uA, cascode gm against the load of both outputs
 XDB2 yd vcp db vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XDM dump yd vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half the input diode, 16 uA
 XDC yd vfvf dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ same as the input cascode
@@ -32,7 +32,7 @@ XDC yd vfvf dump vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=
 * common-mode feedback
 XCSP cm yp vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/8 sense copy
 XCSN cm yn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/8 sense copy
-XCR1 cr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ reference, 8 uA
+XCR1 cr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ reference, 8 uA
 XCR2 cm vcp cr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCN va cm vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 8 uA at the density of the cascode amplifier, so cm sits at VX
 XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -42,9 +42,9 @@ XCAN can va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.5
 XCBN inn vcp can vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the input node from loading the CMFB output
 
 * side p: input FVF
-XJP1 jp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ fixed part of J, 8 uA
+XJP1 jp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ fixed part of J, 8 uA
 XJP2 inp vcp jp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBP1 bp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ Ib 16 uA, sets gm of the cascode
+XBP1 bp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ Ib 16 uA, sets gm of the cascode
 XBP2 yp vcp bp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM1P inp yp vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 32 uA at gm/ID 18 (22 at ss), 160 um2; l=3 and l=4 missed settling, see the design notes
 XMCP yp vfvf inp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ weak inversion at 16 uA for Vds headroom
@@ -58,7 +58,7 @@ XM10P dp gp vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=8
 
 * side p: regulated cascode of the cross copy
 XAP kp dp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2 uA, Vgs equals VX
-XALP1 alp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ quarter unit, 2 uA
+XALP1 alp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XALP2 kp vcp alp vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKP qp kp dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vgs keeps the amplifier load in saturation
 XCKP kp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
@@ -90,9 +90,9 @@ XSOP op drv outp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 
 XSDP op drvb dump vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * side n: input FVF
-XJN1 jn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ fixed part of J, 8 uA
+XJN1 jn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ fixed part of J, 8 uA
 XJN2 inn vcp jn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBN1 bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ Ib 16 uA, sets gm of the cascode
+XBN1 bn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ Ib 16 uA, sets gm of the cascode
 XBN2 yn vcp bn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM1N inn yn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 32 uA at gm/ID 18 (22 at ss), 160 um2; l=3 and l=4 missed settling, see the design notes
 XMCN yn vfvf inn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ weak inversion at 16 uA for Vds headroom
@@ -105,7 +105,7 @@ XM10N dn gn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=16 ad=11.6 as=13.05 pd=8
 
 * side n: regulated cascode of the cross copy
 XAN kn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2 uA, Vgs equals VX
-XALN1 aln ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ quarter unit, 2 uA
+XALN1 aln ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XALN2 kn vcp aln vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKN qn kn dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vgs keeps the amplifier load in saturation
 XCKN kn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
