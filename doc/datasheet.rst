@@ -118,7 +118,8 @@ the variance by device and the attempts.
 
 The DNL yield is the share of model converters that keep every code with DNL within 0.75 LSB. Over
 1,000 converters a corner (``make yield``) it is 100 % at tt, 99.8 % at ss (2 converters over 0.75 LSB, none missing a code) and 100 % at ff,
-against a goal of 99.9 % at every corner.
+against a goal of 99.9 % at every corner. That run had the bias sources at l = 8, which were taken
+back later (Design notes), and was not repeated on the final cell.
 
 .. figure:: plot_yield.png
    :alt: Histogram of the worst DNL of 1,000 model converters at tt, ss and ff
@@ -202,8 +203,7 @@ with p and n swapped. Every device of the set then has its centroid at the array
 second moments (16.25 unit pitches squared across and 1.25 row pitches squared up, printed and checked
 by the script), so a gradient that curves, such as heat at 125 C, reaches every device alike. The
 PMOS cross mirror is drawn the same way (8.25 and 1.25) with dummies at vdd, and the J sources share
-2 x 12 um units in four rows of the one vdd n-well, each pair of sides with one centroid. The four
-cascodes whose body is their source each sit in their own n-well.
+2 x 12 um units in two rows of the one vdd n-well. The four cascodes whose body is their source each sit in their own n-well.
 
 The memory gates are the sensitive nets. gp and gn run between vss shields across every row they
 use, the switch clocks run below them across the row, and in each channel the nets of one side are
@@ -215,9 +215,9 @@ mirrored against their partners about a vss shield, so common nets couple to bot
    * - Figure
      - Value
    * - size
-     - 297.6 x 433.3 um (128,925 um2)
+     - 297.6 x 388.9 um (115,710 um2)
    * - devices
-     - 93 in the netlist (83 MOS, 10 MIM), extracted as 439 fingers, merged into 85 multi-finger
+     - 93 in the netlist (83 MOS, 10 MIM), extracted as 417 fingers, merged into 85 multi-finger
        transistors for simulation
    * - DRC (KLayout deck and Magic full rules)
      - no errors
@@ -227,7 +227,7 @@ mirrored against their partners about a vss shield, so common nets couple to bot
      - 14,587 fF
    * - held output error, extracted, mem bench (limit 60 nA)
      - 29.9 nA at tt, 28.6 nA at ss, 27.0 nA at ff (``signoff run signoff/kok_mem.toml``, one run a
-       corner, 2026-12-23), at most 57.6 nA at the crossings (``make crossings``)
+       corner, 2026-12-23), at most 57.1 nA at the crossings (``signoff sim tools/crossings.toml mem``)
    * - ports
      - vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb, labelled on met3
 

@@ -119,12 +119,11 @@ Variance split with the wrong digit.
 
 Re-bias for matching.
   The amplifiers went to 16/4 (16 times the area at the same W/L, so the same Vsg) and their 0.5 uA sinks
-  to 2/8. The PMOS mains went to l = 3 at the same width (gm/ID 10 to 8.5 at tt, 12 to 10.5 at ss), and
-  every source on the ibias line to l = 8 at twice the width, four times the area at the same density
-  (gm/ID 7.7). The NMOS memory devices stay at 80/2. Cell current (288 uA) and the loop margins are
+  to 2/8. The PMOS mains went to l = 3 at the same width (gm/ID 10 to 8.5 at tt, 12 to 10.5 at ss). The
+  NMOS memory devices stay at 80/2. Cell current (288 uA) and the loop margins are
   unchanged (stab at tt, ss, ff on the schematic: 63.6, 67.5, 61.6 degrees for the CMFB and 49.9,
   52.4, 47.9 for the regulation, before the CMFB capacitor change below). The drawn
-  cell grew from 97,127 to 128,925 um2, mostly in the bias rows and the mirror array.
+  cell grew from 97,127 to 115,710 um2, mostly in the mirror array.
 
   memmatch on the extracted cell (signoff sim, 30 samples a corner) now gives a gain sigma of 0.324,
   0.370 and 0.266 % at tt, ss and ff (0.378, 0.442 and 0.666 % before) and an offset sigma of 0.312,
@@ -145,6 +144,9 @@ Re-bias for matching.
     the old amplifiers), the mains deeper in triode. Amplifiers at 8/8 for more Vsd read 54.5 nA at ff
     and 51.7 nA at ss.
 
+  * Every source on the ibias line at l = 8 and twice the width, four times the area at the same
+    density: the offset sigma fell by about 5 %, but see the start-up entry below.
+
   The PMOS mains at 96/3 read 28.6 and 27.0 nA at ss and ff on the extracted cell.
 
 Common-mode step frame at the hot ss crossings after the re-bias.
@@ -152,10 +154,19 @@ Common-mode step frame at the hot ss crossings after the re-bias.
   extracted cell that frame read 63.7 nA at ss, 1.62 V, 125 C and 62.7 nA at ss, 1.98 V, 125 C
   (``make crossings``), against 55.5 and 54.2 nA before. The J sources at their old size gave the same
   63.3 nA, so they were not the cause. The CMFB capacitor XCCM went from 24 to 22 um, which brings the
-  frame to 57.6 and 54.6 nA extracted, and to 43.8 nA at worst on the schematic over all six crossings,
-  so the 25 % kept for extraction is now there. The CMFB margin falls from 63.7 to 61.3 degrees at tt
+  frame to 57.6 and 54.6 nA extracted, and to 43.8 nA at worst on the schematic over all six crossings.
+  With the bias sources back at l = 4 (start-up entry below) the extracted crossings read at most
+  57.1 nA, but the schematic reads 47.9 nA at ff, 1.62 V, 125 C (the first frame after the operating
+  point) and 45.4 nA at ss, 1.62 V, 125 C, so the 25 % kept for extraction is missed again and listed. The CMFB margin falls from 63.7 to 61.3 degrees at tt
   and from 61.7 to 59.1 degrees at ff (stab on the extracted cell). 20 um read 50.6 nA but took the
   margin at tt to 58.8 degrees, under the plan's 60.
+
+First code after start-up at ss with the long bias sources.
+  With every ibias source at l = 8 and four times the area, each cell's ibias node carried about
+  28 pF of gate, which its 8 uA line slews at about 0.3 V/us. At ss, -40 C the CMFB parts of cell B
+  settled 3.2 us after the supply ramp and the first code after reset read 159 for 168 (startup,
+  clean-clone run of de21cc2), where the row allows 2 LSB. The sources went back to l = 4 at their
+  first area (about 7 pF on ibias), as in the start-up runs that read 0 LSB.
 
 What is left of the gain spread.
   After the re-bias the split gives 0.39 %, 0.45 % and 0.34 % at tt, ss and ff, and the NMOS devices

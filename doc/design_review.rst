@@ -259,9 +259,9 @@ belong to the drawn views of every leaf and to the sleep mode, which are not bui
        so a cell's gain sigma is 0.38 % at tt and 0.67 % at ff. 200 model converters at ff put 14 over
        DNL 0.75 LSB.
      - The variance was split by device (``tools/varsplit.py``). At ff the four drain amplifiers of the
-       cross mirror dominated, so they went to 16 times the area. The PMOS mains went to l = 3 and every
-       bias source to l = 8 at four times the area. The NMOS memory devices stay at 80/2, because l = 3
-       and l = 4 missed settling (Design notes, Re-bias for matching).
+       cross mirror dominated, so they went to 16 times the area. The PMOS mains went to l = 3. The NMOS
+       memory devices stay at 80/2, because l = 3 and l = 4 missed settling (Design notes, Re-bias for
+       matching).
      - ``memmatch`` at tt, ss and ff on the extracted cell (gain sigma 0.32, 0.37 and 0.27 %, both rows
        still missed and listed); ``held_output``, ``stab`` and ``codes`` kept.
    * - T2

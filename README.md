@@ -93,10 +93,27 @@ The power goal is the transistor power at tt plus the routed sequencer's power f
 1.433 mW plus 0.023 mW (the flow's report at its fast corner, the larger of its two, with OpenSTA's
 default activity at 5 MHz), 1.456 mW against the 2.5 mW limit.
 
-`make crossings` (revision 5bc4db4, kok_mem extracted) ran mem, cmp, mdac and the clock generator's
-edge-order deck at six crossings of the ranges (`doc/crossings.rst`). Every run passed. The held output
-is at most 55.5 nA there (ss, 1.62 V, 125 C), within the 60 nA row. On the schematic the same crossing
-reads 50.4 nA, above the 45 nA that would leave 25 % for extraction, which stays in the pending list.
+`make crossings` (revision 9e4f5c4, kok_mem extracted) ran mem, cmp, mdac and the clock generator's
+edge-order deck at six crossings of the ranges (`doc/crossings.rst`), and every run passed. That
+revision still had the bias sources at l = 8, which the start-up bench then ruled out. On the final
+cell only mem was rerun at the crossings (`signoff sim tools/crossings.toml mem`, revision 666882c):
+the extracted cell reads at most 57.1 nA (ss, 1.62 V, 125 C), within the 60 nA row, and the schematic
+at most 47.9 nA (ff, 1.62 V, 125 C), above the 45 nA that would leave 25 % for extraction, which stays
+in the pending list.
+
+The memory cell was re-biased for matching after a split of its variance by device
+(`tools/varsplit.py`, design notes "Where the gain and offset spread comes from" and "Re-bias for
+matching"). The cross mirror's drain amplifiers, which set the mains' Vsd, took 75 % of the gain
+variance at ff, 125 C and now have 16 times the area. The PMOS mains moved from l = 2 to l = 3. The
+NMOS memory devices stay at 80/2, because longer devices missed settling, and they now carry 75 to
+80 % of what is left. `make yield`
+(revision b32b728, `doc/yield.rst`) puts the DNL yield of 1,000 model converters at 100 % at tt,
+99.8 % at ss and 100 % at ff, against the plan's 99.9 %. That revision had the bias sources at l = 8,
+which were taken back later, and `make yield` was not rerun on the final cell.
+
+The aperture bench converts sixteen samples of a 15.5 uA tone on transistors and finds the
+effective sampling instant 11.4 ns (tt), 18.4 ns (ss) and 12.0 ns (ff) before cell A's switch edge.
+The model bench measures the same delay in its own held-output deck and samples its input there.
 The review cases and the test or run that covers each are in the Design review document in `doc/`.
 
 ## Running it
