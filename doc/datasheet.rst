@@ -74,8 +74,9 @@ The comparator pair decides each digit on the holding cell's copy, at +4 uA (thr
 (thr_lo) referred to x. Each threshold may lie from 2.5 to 5.5 uA and from -5.5 to -2.5 uA. The cmp
 bench finds a threshold by bisection in 62 nA steps, once with the other cell's residue on either side
 of it, and reports the one farther from nominal. Over 30 mismatch samples a corner, mean +/- 3 sigma
-of thr_hi spans 3.25..4.67 uA at tt, 3.18..4.93 uA at ss and 2.92..4.18 uA at ff, and that of thr_lo
-spans -4.81..-3.20, -5.04..-3.14 and -4.47..-2.85 uA.
+of thr_hi spans 3.22..4.49 uA at tt, 3.05..4.81 uA at ss and 3.11..4.03 uA at ff, and that of thr_lo
+spans -5.00..-3.19, -5.23..-3.12 and -4.54..-2.97 uA (clean-clone run of revision 666882c). The
+figure below is from an earlier run, before the memory cell was re-biased.
 
 .. figure:: plot_thresholds.png
    :alt: thr_hi and thr_lo of 30 mismatch samples at tt, ss and ff, with their limits
@@ -93,8 +94,8 @@ Matching
 The memory cell is a mirror, so its devices' mismatch is not cancelled. Each cell has a gain error and
 an output offset of its own, and the model converter takes both, with the comparator thresholds, from
 fixed-seed mismatch samples that the model bench runs at its own corner. The figures below are mean
-+/- 3 sigma of 30 samples of the extracted cell (memmatch, ``signoff sim signoff/kokiva.toml memmatch
---corner tt,ss,ff``, 2026-12-23). Both rows are still missed, and the design notes give the split of
++/- 3 sigma of 30 samples of the extracted cell (memmatch in the clean-clone run of revision
+666882c, 2026-12-23). Both rows are still missed, and the design notes give the split of
 the variance by device and the attempts.
 
 .. list-table::
@@ -107,14 +108,14 @@ the variance by device and the attempts.
      - ff
    * - cell gain error
      - +/-0.6 %
-     - -0.98..0.96 %
-     - -1.15..1.07 %
-     - -0.74..0.85 %
+     - -0.85..1.00 %
+     - -1.02..1.13 %
+     - -0.79..1.01 %
    * - cell output offset
      - +/-1.0 uA
-     - -1.00..0.87 uA
-     - -1.22..1.06 uA
-     - -0.84..0.73 uA
+     - -0.85..1.02 uA
+     - -1.04..1.24 uA
+     - -0.70..0.82 uA
 
 The DNL yield is the share of model converters that keep every code with DNL within 0.75 LSB. Over
 1,000 converters a corner (``make yield``) it is 100 % at tt, 99.8 % at ss (2 converters over 0.75 LSB, none missing a code) and 100 % at ff,

@@ -125,11 +125,13 @@ Re-bias for matching.
   52.4, 47.9 for the regulation, before the CMFB capacitor change below). The drawn
   cell grew from 97,127 to 115,710 um2, mostly in the mirror array.
 
-  memmatch on the extracted cell (signoff sim, 30 samples a corner) now gives a gain sigma of 0.324,
-  0.370 and 0.266 % at tt, ss and ff (0.378, 0.442 and 0.666 % before) and an offset sigma of 0.312,
-  0.381 and 0.261 uA. The mean +/- 3 sigma bounds are -0.98 to 0.96 %, -1.15 to 1.07 % and -0.74 to
-  0.85 % for the gain, and -1.00 to 0.87 uA, -1.22 to 1.06 uA and -0.84 to 0.73 uA for the offset. The
-  offset row is met at ff only, and the gain row nowhere.
+  memmatch on the extracted cell (30 samples a corner, clean-clone run of 666882c) now gives a gain
+  sigma of 0.31, 0.36 and 0.30 % at tt, ss and ff (0.378, 0.442 and 0.666 % before) and an offset sigma
+  of 0.31, 0.38 and 0.25 uA. The mean +/- 3 sigma bounds are -0.85 to 1.00 %, -1.02 to 1.13 % and -0.79
+  to 1.01 % for the gain, and -0.85 to 1.02 uA, -1.04 to 1.24 uA and -0.70 to 0.82 uA for the offset.
+  The offset row is met at ff only, and the gain row nowhere. With 30 samples these bounds move by
+  about 0.1 with any change that renumbers the extracted devices, because each device then takes
+  another draw.
 
   These were tried and not kept, each with ``mem`` on the schematic unless stated:
 

@@ -262,7 +262,7 @@ belong to the drawn views of every leaf and to the sleep mode, which are not bui
        cross mirror dominated, so they went to 16 times the area. The PMOS mains went to l = 3. The NMOS
        memory devices stay at 80/2, because l = 3 and l = 4 missed settling (Design notes, Re-bias for
        matching).
-     - ``memmatch`` at tt, ss and ff on the extracted cell (gain sigma 0.32, 0.37 and 0.27 %, both rows
+     - ``memmatch`` at tt, ss and ff on the extracted cell (gain sigma 0.31, 0.36 and 0.30 %, both rows
        still missed and listed); ``held_output``, ``stab`` and ``codes`` kept.
    * - T2
      - serious

@@ -34,64 +34,75 @@ The Kokiva datasheet (in `doc/`) describes its operation, transfer, timing and p
 ## Results
 
 Every figure below comes from one `make test` on a clean clone (`.ci/run` with an empty HOME, revision
-f11d6b4, 40 minutes of wall time) unless its line names another run. kok_mem is simulated from
-its drawn layout, extracted by Magic (C only) with its fingers merged (`make pex`), in every testbench;
+666882c, 59 minutes of wall time) unless its line names another run. kok_mem is simulated from its
+drawn layout, extracted by Magic (C only) with its fingers merged (`make pex`), in every testbench;
 kok_cmp, kok_mdac, kok_bias and kok_clkgen are simulated from their schematics with estimated wire
-loads. The schematic column gives the worst corner of the clean-clone run of d3384fa, before the
-layout key. Commits after f11d6b4 change only the README, the design notes and the reasons in the
-pending list. Rows that are not met stand in `signoff/pending` with their reason.
+loads. The previous column gives the clean-clone run of f11d6b4, before the memory cell was
+re-biased for matching (worst corner, or tt / ss / ff). Commits after 666882c change only the
+README, the design documents and the pending list. Rows that are not met stand in `signoff/pending`
+with their reason.
 
-| Row | Limit | tt | ss | ff | Schematic (d3384fa) | Status |
+| Row | Limit | tt | ss | ff | Before (f11d6b4) | Status |
 |---|---|---|---|---|---|---|
 | codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB | | | 1 LSB | met |
 | codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | met |
-| held_output | at most 60 nA | 25.2 nA | 26.0 nA | 31.8 nA | 34.6 nA | met |
-| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.25..4.67 | 3.18..4.93 | 2.92..4.18 | 2.90..5.13 | met |
-| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -4.81..-3.20 | -5.04..-3.14 | -4.47..-2.85 | -4.90..-3.10 | met |
-| top_shift at -40 C / 125 C | at most 125 nA | 32.6 / 37.3 nA | 45.9 / 44.6 nA | 33.1 / 31.8 nA | 44.2 nA | met |
-| power (1.8 V, 27 C) | at most 2.5 mW | 1.43 mW | | | 1.43 mW | met |
-| cmfb_phase_margin | at least 45 deg | 63.1 | 66.9 | 61.0 | 60.0 | met |
-| regulation_phase_margin | at least 45 deg | 49.9 | 52.4 | 47.9 | 47.9 | met |
-| startup (10 us ramp) | at most 5 us | 0 us | 0 us | 0 us | 0 us | met |
-| dnl (model) | at most 0.75 LSB | 0.03 | 0.03 | 0.03 | | met |
-| missing_codes (model) | none | 0 | 0 | 0 | | met |
-| sndr (model, noise estimated from .noise) | at least 44 dB | 47.3 dB | 47.8 dB | 47.5 dB | | met |
-| model_agreement (conv) | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | | met |
-| sndr_stretch, inl_stretch (model) | 47 dB, 0.5 LSB | 47.3 dB, 0.07 | 47.8 dB, 0.09 | 47.5 dB, 0.03 | | met (stretch) |
-| logic_bench, logic_reset (Icarus) | no failure, no unknown output | 0, 0 | | | | met |
-| setup_slack, hold_slack (routed, ss and ff Liberty, 5 % derate) | at least 0 ns | 36.0 ns, 0.12 ns | | | | met |
-| route_violations | none | 0 | | | | met |
+| held_output (extracted) | at most 60 nA | 23.6 nA | 31.1 nA | 12.3 nA | 25.2 / 26.0 / 31.8 nA | met |
+| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.22..4.49 | 3.05..4.81 | 3.11..4.03 | 2.92..4.93 | met |
+| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -5.00..-3.19 | -5.23..-3.12 | -4.54..-2.97 | -5.04..-2.85 | met |
+| top_shift at -40 C / 125 C | at most 125 nA | 31.2 / 35.6 nA | 52.8 / 44.7 nA | 33.0 / 29.9 nA | 45.9 nA | met |
+| power (1.8 V, 27 C) | at most 2.5 mW | 1.44 mW | | | 1.43 mW | met |
+| cmfb_phase_margin | at least 45 deg | 61.2 | 65.2 | 58.9 | 61.0 | met |
+| regulation_phase_margin | at least 45 deg | 49.7 | 52.4 | 47.9 | 47.9 | met |
+| startup (10 us ramp, judged on branch currents) | at most 5 us | 0.8 us | 0.8 us | 0.8 us | 0 us on node voltages | met |
+| dnl (model) | at most 0.75 LSB | 0.03 | 0.03 | 0.03 | 0.03 | met |
+| missing_codes (model) | none | 0 | 0 | 0 | 0 | met |
+| sndr (model, noise estimated from .noise) | at least 44 dB | 47.5 dB | 47.8 dB | 47.6 dB | 47.3 dB | met |
+| model_agreement (conv) | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | met |
+| sndr_stretch, inl_stretch (model) | 47 dB, 0.5 LSB | 47.5 dB, 0.08 | 47.8 dB, 0.11 | 47.6 dB, 0.03 | 47.3 dB, 0.09 | met (stretch) |
+| logic_bench, logic_reset (Icarus) | no failure, no unknown output | 0, 0 | | | 0, 0 | met |
+| setup_slack, hold_slack (routed, ss and ff Liberty, 5 % derate) | at least 0 ns | 36.0 ns, 0.12 ns | | | 36.0 ns, 0.12 ns | met |
+| route_violations | none | 0 | | | 0 | met |
 
 The project's own rows, also judged by `signoff run`:
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| startup_converts | at most 2 LSB | 0 | 1 | 0 | met |
-| mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA | -1.07..1.02 uA | -1.28..1.22 uA | -1.19..1.17 uA | missed |
-| mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -1.17..1.09 % | -1.40..1.25 % | -2.07..1.93 % | missed |
-| mdac_full_scale | -0.6 to 0.6 % | -0.05 % | -0.05 % | -0.07 % | met |
-| bias_line_resistance (1.62 V) | at least 80 MOhm | 313 MOhm | 238 MOhm | 383 MOhm | met |
-| over_range | at most 2 LSB | 1 LSB | 1 LSB | 3 LSB | missed at ff |
-| dnl_3sigma (model, both cells at 3 sigma, thresholds 1.5 uA off) | at most 0.75 LSB | 1.20 | 1.00 | 2.38 | missed |
-| missing_codes_3sigma (model) | none | 0 | 2 | 4 | missed |
-| dnl_mc_worst (model, 30 converters) | at most 0.75 LSB | 0.66 | 0.60 | 0.69 | met |
-| dnl_mc_3sigma (model, 30 converters) | at most 0.75 LSB | 0.66 | 0.73 | 0.77 | missed at ff |
-| mc_missing_codes (model, 30 converters) | none | 0 | 0 | 0 | met |
+| Row | Limit | tt | ss | ff | Before (f11d6b4) | Status |
+|---|---|---|---|---|---|---|
+| startup_converts | at most 2 LSB | 0 | 1 | 1 | 0 / 1 / 0 | met |
+| aperture_code_error (tone on transistors, new) | at most 2 LSB | 1 | 1 | 1 | | met |
+| mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA | -0.85..1.02 uA | -1.04..1.24 uA | -0.70..0.82 uA | -1.28..1.22 uA | missed at tt and ss |
+| mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -0.85..1.00 % | -1.02..1.13 % | -0.79..1.01 % | -2.07..1.93 % | missed |
+| mdac_full_scale | -0.6 to 0.6 % | -0.05 % | -0.05 % | -0.07 % | -0.07 % | met |
+| bias_line_resistance (1.62 V) | at least 80 MOhm | 313 MOhm | 238 MOhm | 383 MOhm | 238 MOhm | met |
+| over_range | at most 2 LSB | 1 LSB | 1 LSB | 2 LSB | 1 / 1 / 3 LSB | met |
+| dnl_3sigma (model, both cells at 3 sigma, thresholds 1.5 uA off) | at most 0.75 LSB | 1.07 | 1.00 | 1.04 | 1.20 / 1.00 / 2.38 | missed |
+| missing_codes_3sigma (model) | none | 0 | 1 | 0 | 0 / 2 / 4 | missed at ss |
+| dnl_mc_worst (model, 100 converters) | at most 0.75 LSB | 0.57 | 0.63 | 0.63 | 0.69 (30 converters) | met |
+| dnl_mc_3sigma (model, 100 converters) | at most 0.75 LSB | 0.48 | 0.63 | 0.47 | 0.77 at ff (30) | met |
+| mc_missing_codes (model, 100 converters) | none | 0 | 0 | 0 | 0 | met |
+
+The model's mismatch rows now draw their cells and comparator thresholds from the model bench's own
+40 fixed-seed operating-point samples at the corner (cell gain sigma 0.32, 0.38 and 0.31 %, offset
+sigma 0.35, 0.42 and 0.28 uA at tt, ss and ff in this run). The comparator samples cover the static
+path (legs and preamps), not the StrongARM latch's own offset.
 
 `signoff run signoff/kok_mem.toml` judges the drawn cell alone: zero DRC errors in KLayout and Magic,
-an LVS match (93 devices), 10.5 pF of wiring, held_output on the extracted cell, and the planted
-layout fault caught by LVS. It ended in SIGNOFF PASS in the same run.
+an LVS match (93 devices), 14.6 pF of wiring, held_output on the extracted cell, and the planted
+layout fault caught by LVS. It ended in SIGNOFF PASS in the same run. The layout script now prints
+and checks the first and second moments of each matched array. The planted faults of kokiva.toml
+are caught (the cross-mirror slip by dnl, the memory-area slip by dnl_mc_3sigma, the MDAC
+compensation slip by regulation_phase_margin, the logic slip by logic_bench), except the memory
+cell's compensation slip, which stays a listed miss.
 
-The sixteen conv inputs sit at code centres from 8 to 248 and read 9, 25, 41, 56, 72 ... 200, 215,
-231, 247 at tt, so the converter's gain error is about -0.8 %, most of it the bench reference's
+The sixteen conv inputs sit at code centres from 8 to 248 and read 9, 25, 41, 56, 72 ... 199, 215,
+231, 248 at tt, so the converter's gain error is about -0.8 %, most of it the bench reference's
 20 MOhm. The model at the same inputs, with the full scale that the mdac deck measures on the same
 reference, agrees within 1 LSB at every corner. The model's figures use a noise of one sample
-estimated from `.noise` (28 to 33 nA rms at 125 C and the other corners, over the architecture's
+estimated from `.noise` (27 to 32 nA rms at the three corners, over the architecture's
 25 nA and listed), not a transient noise simulation.
 
 The power goal is the transistor power at tt plus the routed sequencer's power from the flow:
-1.433 mW plus 0.023 mW (the flow's report at its fast corner, the larger of its two, with OpenSTA's
-default activity at 5 MHz), 1.456 mW against the 2.5 mW limit.
+1.435 mW plus 0.023 mW (the flow's report at its fast corner, the larger of its two, with OpenSTA's
+default activity at 5 MHz, from the run of f11d6b4), 1.458 mW against the 2.5 mW limit.
 
 `make crossings` (revision 9e4f5c4, kok_mem extracted) ran mem, cmp, mdac and the clock generator's
 edge-order deck at six crossings of the ranges (`doc/crossings.rst`), and every run passed. That
@@ -153,25 +164,27 @@ off: it ends in SIGNOFF OPEN while the rows in the pending list are unmet.
 
 ## Benches and CPU time
 
-| Bench | Runs a landing | Wall time a run, clean-clone run | Plan's budget a run |
+| Bench | Runs a landing | Wall time a run, clean-clone run of 666882c | Plan's budget a run |
 |---|---|---|---|
-| conv (with the model's block decks) | 3 corners | 19 to 20 min | 12 min |
-| mem | 3 corners | 38 to 40 s | 2 min |
-| memmatch | 30 samples at 3 corners | 5 to 10 s a sample | none |
-| cmp | 30 samples at 3 corners | 21 to 26 s a sample | 20 s |
+| conv (with the model's block decks) | 3 corners | 18 to 21 min | 12 min |
+| aperture (new) | 3 corners | 19 min | none |
+| mem | 3 corners | 53 to 58 s | 2 min |
+| memmatch | 30 samples at 3 corners | 5 to 9 s a sample | none |
+| cmp | 30 samples at 3 corners | 20 to 31 s a sample | 20 s |
 | mdac | 3 corners, and at 1.62 V | 2 s | none |
-| topshift | 3 corners at -40 and 125 C | 15 to 16 min | 10 min |
-| stab | 3 corners, again under two planted faults | 1.4 to 1.5 min | 30 s |
-| startup | 3 corners | 29 to 30 min | 3 min |
-| overrange | 3 corners | 35 to 36 min | none |
-| model | 3 corners, again under the planted mirror slip | 1.7 to 1.9 min | 4 min |
+| topshift | 3 corners at -40 and 125 C | 15 to 19 min | 10 min |
+| stab | 3 corners, again under two planted faults | 1.5 to 1.6 min | 30 s |
+| startup (command bench, branch currents) | 3 corners | 7.8 to 8.6 min | 3 min |
+| overrange | 3 corners | 4.8 to 5.9 min | none |
+| model (40 mismatch samples, 100 converters) | 3 corners, again under the mirror and area slips | 4.7 to 5.3 min | 4 min (6 min in the matching plan) |
 | logic | once, again under the planted logic slip | under 1 s | 5 min with flow |
-| flow | once | 1.5 min | 5 min with logic |
+| flow | once | 2.6 min | 5 min with logic |
 
-Each run is one ngspice thread (the model bench runs two Icarus runs at a time), so its time is its
-CPU time on a machine whose eight cores are all busy. The times are read from the run folders of
-the clean-clone run above, 40 minutes of wall time in all. conv, startup, topshift, cmp and stab are
-over the plan's budgets, and overrange, which has none, is the longest run. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and most of its
+Each run is one ngspice thread (the model bench runs three transistor decks or Icarus runs at a
+time), so its time is close to its CPU time on a machine whose eight cores are all busy. The times
+are read from the file times of the run folders of the clean-clone run above, 59 minutes of wall
+time in all, so a run's time includes its waits for a core. conv, topshift, startup, cmp, stab and
+the model are over the plan's budgets, and aperture, which has none, is as long as conv. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and most of its
 time is the evaluation of the clock generator's standard cells at the clock edges, with trtol held at
 1 by ngspice because of the XSPICE devices. The options that were tried, and why none but reltol 1e-3
 was kept, are in the design notes (Converter benches at four times their CPU budget, Digit latch
