@@ -168,7 +168,8 @@ First code after start-up at ss with the long bias sources.
   28 pF of gate, which its 8 uA line slews at about 0.3 V/us. At ss, -40 C the CMFB parts of cell B
   settled 3.2 us after the supply ramp and the first code after reset read 159 for 168 (startup,
   clean-clone run of de21cc2), where the row allows 2 LSB. The sources went back to l = 4 at their
-  first area (about 7 pF on ibias), as in the start-up runs that read 0 LSB.
+  first area (about 7 pF on ibias). In the clean-clone run of 666882c every current settles 0.8 us
+  after the ramp and the first codes are within 1 LSB at tt, ss and ff.
 
 What is left of the gain spread.
   After the re-bias the split gives 0.39 %, 0.45 % and 0.34 % at tt, ss and ff, and the NMOS devices
