@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from kokiva.conv_codes import BITS, FULL_SCALE_UA, MeasurementError, ideal_code, read_table
+from kokiva.conv_codes import FULL_SCALE_UA, MeasurementError, ideal_code, read_table, valid_pulses
 from kokiva.topshift import body, local_top, run_ngspice
 
 CONVERSIONS = 16
@@ -58,26 +58,7 @@ def sampling_edges(columns, level):
 
 def codes_with_times(columns):
     """(valid rise time, code) for every valid pulse, the code read at the pulse's middle."""
-    time = columns["time"]
-    valid = columns["valid"]
-    high_level = max(max(columns[name]) for name in BITS + ["valid"])
-    if high_level < 0.5:
-        raise MeasurementError("no output ever goes high")
-    threshold = high_level / 2
-    found = []
-    index = 0
-    while index < len(time):
-        if valid[index] > threshold:
-            start = index
-            while index < len(time) and valid[index] > threshold:
-                index += 1
-            middle = (start + index - 1) // 2
-            code = sum(1 << (7 - position) for position, name in enumerate(BITS)
-                       if columns[name][middle] > threshold)
-            found.append((time[start], code))
-        else:
-            index += 1
-    return found
+    return [(columns["time"][start], code) for start, _, code in valid_pulses(columns)]
 
 
 def pair_frames(edges, codes):

@@ -55,8 +55,8 @@ def read_table(text):
     return columns
 
 
-def conversions(columns):
-    """(x in uA, code) for every valid pulse; x is read one microsecond before the pulse."""
+def valid_pulses(columns):
+    """(first index, middle index, code) for every valid pulse, the code read at the pulse's middle."""
     time = columns["time"]
     valid = columns["valid"]
     high_level = max(max(columns[name]) for name in BITS + ["valid"])
@@ -73,13 +73,22 @@ def conversions(columns):
             middle = (start + index - 1) // 2
             code = sum(1 << (7 - position) for position, name in enumerate(BITS)
                        if columns[name][middle] > threshold)
-            target = time[middle] - INPUT_LOOKBACK_S
-            if target < time[0]:
-                raise MeasurementError(f"a valid pulse at {time[middle]:.3e} s comes before any input")
-            lookup = min(range(len(time)), key=lambda k: abs(time[k] - target))
-            found.append((columns["vx"][lookup], code))
+            found.append((start, middle, code))
         else:
             index += 1
+    return found
+
+
+def conversions(columns):
+    """(x in uA, code) for every valid pulse; x is read one microsecond before the pulse."""
+    time = columns["time"]
+    found = []
+    for _, middle, code in valid_pulses(columns):
+        target = time[middle] - INPUT_LOOKBACK_S
+        if target < time[0]:
+            raise MeasurementError(f"a valid pulse at {time[middle]:.3e} s comes before any input")
+        lookup = min(range(len(time)), key=lambda k: abs(time[k] - target))
+        found.append((columns["vx"][lookup], code))
     return found
 
 
