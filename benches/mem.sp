@@ -46,20 +46,22 @@ rcmphi cmp_hi_src cmp_hi 300
 rcmplo cmp_lo_src cmp_lo 300
 
 * phases
-* A samples in even cycles and holds into B in odd cycles. B samples in odd cycles and always
-* steers into its own dump, so every frame of 400 ns is one independent case. Both cells track
-* from the operating point, as they do in the converter's reset, so that no memory gate starts
-* floating.
-vsa s_a_src vss pulse({vdd} 0 200n 1n 1n 204n 400n)
-vsba sb_a_src vss pulse(0 {vdd} 200n 1n 1n 204n 400n)
-vdrva drv_a_src vss pulse(0 {vdd} 202n 1n 1n 199n 400n)
-vdrvba drvb_a_src vss pulse({vdd} 0 202n 1n 1n 199n 400n)
-vsb s_b_src s_b_run pulse(0 {vdd} 205n 1n 1n 194n 400n)
-vsbb sb_b_src sb_b_run pulse({vdd} 0 205n 1n 1n 194n 400n)
+* Frames of three cycles, 600 ns. A samples the pins in cycle 0 and holds into B in cycle 1, while B
+* samples A's twice-residue with the MDAC stand-in. B holds into A in cycle 2, while A samples B's
+* twice-residue with its own stand-in, and B's outputs sit in its dump in cycle 0. A keeps tracking
+* from cycle 2 into cycle 0, as a resting cell does in the converter. Both cells track from the
+* operating point, as they do in the converter's reset, so that no memory gate starts floating.
+* The holding cell's outputs move onto the other cell 2 ns after the swap, the converter's steering.
+vsa s_a_src vss pulse({vdd} 0 200n 1n 1n 204n 600n)
+vsba sb_a_src vss pulse(0 {vdd} 200n 1n 1n 204n 600n)
+vdrva drv_a_src vss pulse(0 {vdd} 202n 1n 1n 199n 600n)
+vdrvba drvb_a_src vss pulse({vdd} 0 202n 1n 1n 199n 600n)
+vsb s_b_src s_b_run pulse(0 {vdd} 205n 1n 1n 194n 600n)
+vsbb sb_b_src sb_b_run pulse({vdd} 0 205n 1n 1n 194n 600n)
 vrstb s_b_run vss pulse({vdd} 0 190n 1n 1n 1 2)
 vrstbb sb_b_run vss pulse({-vdd} 0 190n 1n 1n 1 2)
-vdrvb drv_b_src vss 0
-vdrvbb drvb_b_src vss {vdd}
+vdrvb drv_b_src vss pulse(0 {vdd} 402n 1n 1n 199n 600n)
+vdrvbb drvb_b_src vss pulse({vdd} 0 402n 1n 1n 199n 600n)
 rsa s_a_src s_a 300
 rsba sb_a_src sb_a 300
 rdrva drv_a_src drv_a 300
@@ -70,9 +72,9 @@ rdrvb drv_b_src drv_b 300
 rdrvbb drvb_b_src drvb_b 300
 
 * input steering
-* The input follows A's s, and goes to a bench node near VX in the other cycle.
-vina ina_src vss pulse(0 {vdd} 3n 1n 1n 196n 400n)
-vinab inab_src vss pulse({vdd} 0 3n 1n 1n 196n 400n)
+* The input goes into A in cycle 0, and to a bench node near VX in the other two.
+vina ina_src vss pulse(0 {vdd} 3n 1n 1n 196n 600n)
+vinab inab_src vss pulse({vdd} 0 3n 1n 1n 196n 600n)
 rina ina_src ina 300
 rinab inab_src inab 300
 xsip mp ina a_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -82,18 +84,22 @@ xsdn mn inab park vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=2
 vpark park vss 0.46
 
 * mirror model
-* One case a frame: 17 inputs from -16 to +16 uA, then x = +16 uA with Icm = +4 uA.
-* The first two frames (x = 0) only settle the bias and are not measured.
-ixp vss mp pwl(0 0 0.65u 0 0.66u -16u 1.05u -16u 1.06u -14u 1.45u -14u 1.46u -12u 1.85u -12u
-+ 1.86u -10u 2.25u -10u 2.26u -8u 2.65u -8u 2.66u -6u 3.05u -6u 3.06u -4u 3.45u -4u
-+ 3.46u -2u 3.85u -2u 3.86u 0 4.25u 0 4.26u 2u 4.65u 2u 4.66u 4u 5.05u 4u
-+ 5.06u 6u 5.45u 6u 5.46u 8u 5.85u 8u 5.86u 10u 6.25u 10u 6.26u 12u 6.65u 12u
-+ 6.66u 14u 7.05u 14u 7.06u 16u 7.45u 16u 7.46u 20u)
-ixn vss mn pwl(0 0 0.65u 0 0.66u 16u 1.05u 16u 1.06u 14u 1.45u 14u 1.46u 12u 1.85u 12u
-+ 1.86u 10u 2.25u 10u 2.26u 8u 2.65u 8u 2.66u 6u 3.05u 6u 3.06u 4u 3.45u 4u
-+ 3.46u 2u 3.85u 2u 3.86u 0 4.25u 0 4.26u -2u 4.65u -2u 4.66u -4u 5.05u -4u
-+ 5.06u -6u 5.45u -6u 5.46u -8u 5.85u -8u 5.86u -10u 6.25u -10u 6.26u -12u 6.65u -12u
-+ 6.66u -14u 7.05u -14u 7.06u -16u 7.45u -16u 7.46u -12u)
+* One case a frame, set while A holds or samples B: 17 inputs from -16 to +16 uA, then x = +16 uA
+* with Icm = +4 uA. The first two frames (x = 0) only settle the bias and are not measured.
+ixp vss mp pwl(0u 0u 0.46u 0u 0.47u 0u 1.06u 0u 1.07u -16u 1.66u -16u
++ 1.67u -14u 2.26u -14u 2.27u -12u 2.86u -12u 2.87u -10u 3.46u -10u
++ 3.47u -8u 4.06u -8u 4.07u -6u 4.66u -6u 4.67u -4u 5.26u -4u
++ 5.27u -2u 5.86u -2u 5.87u 0u 6.46u 0u 6.47u 2u 7.06u 2u
++ 7.07u 4u 7.66u 4u 7.67u 6u 8.26u 6u 8.27u 8u 8.86u 8u
++ 8.87u 10u 9.46u 10u 9.47u 12u 10.06u 12u 10.07u 14u 10.66u 14u
++ 10.67u 16u 11.26u 16u 11.27u 20u)
+ixn vss mn pwl(0u 0u 0.46u 0u 0.47u 0u 1.06u 0u 1.07u 16u 1.66u 16u
++ 1.67u 14u 2.26u 14u 2.27u 12u 2.86u 12u 2.87u 10u 3.46u 10u
++ 3.47u 8u 4.06u 8u 4.07u 6u 4.66u 6u 4.67u 4u 5.26u 4u
++ 5.27u 2u 5.86u 2u 5.87u 0u 6.46u 0u 6.47u -2u 7.06u -2u
++ 7.07u -4u 7.66u -4u 7.67u -6u 8.26u -6u 8.27u -8u 8.86u -8u
++ 8.87u -10u 9.46u -10u 9.47u -12u 10.06u -12u 10.07u -14u 10.66u -14u
++ 10.67u -16u 11.26u -16u 11.27u -12u)
 rmp mp vret 5meg
 rmn mn vret 5meg
 cmp mp vss 0.5p
@@ -101,26 +107,41 @@ cmn mn vss 0.5p
 vret vret vss 0.9
 
 * MDAC stand-in
-* The digit's current, -d FS per leg with thresholds at +/-4 uA, goes into B from 50 ns after the swap
-* to the next swap, so B's input diodes keep conducting at full scale as they do in the converter.
-imdp vss b_p pwl(0 0 1.05u 0 1.051u 16u 1.202u 16u 1.203u 0 1.45u 0
-+ 1.451u 16u 1.602u 16u 1.603u 0 1.85u 0 1.851u 16u 2.002u 16u
-+ 2.003u 0 2.25u 0 2.251u 16u 2.402u 16u 2.403u 0 2.65u 0
-+ 2.651u 16u 2.802u 16u 2.803u 0 3.05u 0 3.051u 16u 3.202u 16u
-+ 3.203u 0 5.45u 0 5.451u -16u 5.602u -16u 5.603u 0 5.85u 0
-+ 5.851u -16u 6.002u -16u 6.003u 0 6.25u 0 6.251u -16u 6.402u -16u
-+ 6.403u 0 6.65u 0 6.651u -16u 6.802u -16u 6.803u 0 7.05u 0
-+ 7.051u -16u 7.202u -16u 7.203u 0 7.45u 0 7.451u -16u 7.602u -16u
-+ 7.603u 0 7.85u 0 7.851u -16u 8.002u -16u 8.003u 0)
-imdn vss b_n pwl(0 0 1.05u 0 1.051u -16u 1.202u -16u 1.203u 0 1.45u 0
-+ 1.451u -16u 1.602u -16u 1.603u 0 1.85u 0 1.851u -16u 2.002u -16u
-+ 2.003u 0 2.25u 0 2.251u -16u 2.402u -16u 2.403u 0 2.65u 0
-+ 2.651u -16u 2.802u -16u 2.803u 0 3.05u 0 3.051u -16u 3.202u -16u
-+ 3.203u 0 5.45u 0 5.451u 16u 5.602u 16u 5.603u 0 5.85u 0
-+ 5.851u 16u 6.002u 16u 6.003u 0 6.25u 0 6.251u 16u 6.402u 16u
-+ 6.403u 0 6.65u 0 6.651u 16u 6.802u 16u 6.803u 0 7.05u 0
-+ 7.051u 16u 7.202u 16u 7.203u 0 7.45u 0 7.451u 16u 7.602u 16u
-+ 7.603u 0 7.85u 0 7.851u 16u 8.002u 16u 8.003u 0)
+* The digit's current, -d FS per leg with thresholds at +/-4 uA on the held residue, goes into the
+* sampling cell from 50 ns after the swap to the swap that ends its sample, about when the converter's
+* MDAC window opens (42 ns at ff, 46 ns at tt, 52 ns at ss). Residues of exactly 4 uA take d = 0.
+imbp vss b_p pwl(0u 0u 1.45u 0u 1.451u 16u 1.602u 16u 1.603u 0u 2.05u 0u
++ 2.051u 16u 2.202u 16u 2.203u 0u 2.65u 0u 2.651u 16u 2.802u 16u
++ 2.803u 0u 3.25u 0u 3.251u 16u 3.402u 16u 3.403u 0u 3.85u 0u
++ 3.851u 16u 4.002u 16u 4.003u 0u 4.45u 0u 4.451u 16u 4.602u 16u
++ 4.603u 0u 8.05u 0u 8.051u -16u 8.202u -16u 8.203u 0u 8.65u 0u
++ 8.651u -16u 8.802u -16u 8.803u 0u 9.25u 0u 9.251u -16u 9.402u -16u
++ 9.403u 0u 9.85u 0u 9.851u -16u 10.002u -16u 10.003u 0u 10.45u 0u
++ 10.451u -16u 10.602u -16u 10.603u 0u 11.05u 0u 11.051u -16u 11.202u -16u
++ 11.203u 0u 11.65u 0u 11.651u -16u 11.802u -16u 11.803u 0u)
+imbn vss b_n pwl(0u 0u 1.45u 0u 1.451u -16u 1.602u -16u 1.603u 0u 2.05u 0u
++ 2.051u -16u 2.202u -16u 2.203u 0u 2.65u 0u 2.651u -16u 2.802u -16u
++ 2.803u 0u 3.25u 0u 3.251u -16u 3.402u -16u 3.403u 0u 3.85u 0u
++ 3.851u -16u 4.002u -16u 4.003u 0u 4.45u 0u 4.451u -16u 4.602u -16u
++ 4.603u 0u 8.05u 0u 8.051u 16u 8.202u 16u 8.203u 0u 8.65u 0u
++ 8.651u 16u 8.802u 16u 8.803u 0u 9.25u 0u 9.251u 16u 9.402u 16u
++ 9.403u 0u 9.85u 0u 9.851u 16u 10.002u 16u 10.003u 0u 10.45u 0u
++ 10.451u 16u 10.602u 16u 10.603u 0u 11.05u 0u 11.051u 16u 11.202u 16u
++ 11.203u 0u 11.65u 0u 11.651u 16u 11.802u 16u 11.803u 0u)
+imap vss a_p pwl(0u 0u 1.65u 0u 1.651u 16u 1.802u 16u 1.803u 0u 2.25u 0u
++ 2.251u 16u 2.402u 16u 2.403u 0u 2.85u 0u 2.851u 16u 3.002u 16u
++ 3.003u 0u 5.25u 0u 5.251u 16u 5.402u 16u 5.403u 0u 7.65u 0u
++ 7.651u -16u 7.802u -16u 7.803u 0u 10.05u 0u 10.051u -16u 10.202u -16u
++ 10.203u 0u 10.65u 0u 10.651u -16u 10.802u -16u 10.803u 0u 11.25u 0u
++ 11.251u -16u 11.402u -16u 11.403u 0u 11.85u 0u 11.851u -16u 12.002u -16u
++ 12.003u 0u)
+iman vss a_n pwl(0u 0u 1.65u 0u 1.651u -16u 1.802u -16u 1.803u 0u 2.25u 0u
++ 2.251u -16u 2.402u -16u 2.403u 0u 2.85u 0u 2.851u -16u 3.002u -16u
++ 3.003u 0u 5.25u 0u 5.251u -16u 5.402u -16u 5.403u 0u 7.65u 0u
++ 7.651u 16u 7.802u 16u 7.803u 0u 10.05u 0u 10.051u 16u 10.202u 16u
++ 10.203u 0u 10.65u 0u 10.651u 16u 10.802u 16u 10.803u 0u 11.25u 0u
++ 11.251u 16u 11.402u 16u 11.403u 0u 11.85u 0u 11.851u 16u 12.002u 16u
++ 12.003u 0u)
 
 * switch threshold at the memory gate
 * A copy of the sample switch at 100 nA x W/L, its source following A's memory gate p.
@@ -130,16 +151,35 @@ xthr thr_g thr_g thr_s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.5
 
 .control
 set num_threads=1
-save i(vap) i(van) i(vlap) i(vlan) i(vdda) v(s_a) v(xa.gp) v(thr_g) v(thr_s)
-tran 0.5n 8u 0 1n
+save i(vap) i(van) i(vbp) i(vbn) i(vlap) i(vlan) i(vdda) v(s_a) v(xa.gp) v(thr_g) v(thr_s)
+tran 0.5n 12u 0 1n
 
-* held output of A in the last 25 ns of its hold, frames 2 to 19
-* Each frame's signed error also goes to mem_held.txt for the datasheet's plot (make plots).
-* The held output is the differential part (I(outp) - I(outn))/2 against 2x, since the next cell's
-* CMFB takes out the common part. The common part is printed on its own as held_cm_na.
+* held outputs, frames 2 to 19
+* A holds its sample of the pins in the last 25 ns of cycle 1, against 2x. B holds its sample of A's
+* twice-residue and the stand-in in the last 25 ns of cycle 2, against twice what reached it in the
+* last 5 ns of its sample: A's held output and the stand-in, -d FS. Each held output is the differential
+* part (I(outp) - I(outn))/2, since the next cell's CMFB takes out the common part, which is printed on
+* its own as held_cm_na. Each frame's signed errors go to mem_held.txt and mem_residue.txt for the
+* datasheet's plot (make plots).
 let xs = (vector(18) - 8) * 2u
 let xs[17] = 16u
+let digits = vector(18) * 0
+let digits[0] = -1
+let digits[1] = -1
+let digits[2] = -1
+let digits[3] = -1
+let digits[4] = -1
+let digits[5] = -1
+let digits[11] = 1
+let digits[12] = 1
+let digits[13] = 1
+let digits[14] = 1
+let digits[15] = 1
+let digits[16] = 1
+let digits[17] = 1
 let worst = 0
+let worst_a = 0
+let worst_b = 0
 let worst_cm = 0
 let worst_copy_cm = 0
 let outp = vector(18)
@@ -148,19 +188,32 @@ let copyp = vector(18)
 let copyn = vector(18)
 let k = 0
 echo frame x_ua icm_ua held_err_na > mem_held.txt
+echo frame x_ua held_ua held_err_na > mem_residue.txt
 while k < 18
-  let t1 = 400n * (k + 2) + 370n
+  let t0 = 600n * (k + 2)
+  let t1 = t0 + 370n
   let t2 = t1 + 25n
   meas tran heldp avg i(vap) from=$&t1 to=$&t2
   meas tran heldn avg i(van) from=$&t1 to=$&t2
   meas tran legp avg i(vlap) from=$&t1 to=$&t2
   meas tran legn avg i(vlan) from=$&t1 to=$&t2
+  let t3 = t0 + 394n
+  let t4 = t0 + 399n
+  meas tran lastp avg i(vap) from=$&t3 to=$&t4
+  meas tran lastn avg i(van) from=$&t3 to=$&t4
+  let t5 = t0 + 570n
+  let t6 = t5 + 25n
+  meas tran heldbp avg i(vbp) from=$&t5 to=$&t6
+  meas tran heldbn avg i(vbn) from=$&t5 to=$&t6
   let outp[k] = heldp
   let outn[k] = heldn
   let copyp[k] = legp
   let copyn[k] = legn
   let err = abs((heldp - heldn) / 2 - 2 * xs[k])
+  let residue = (lastp - lastn) / 2 - digits[k] * 16u
+  let err_b = abs((heldbp - heldbn) / 2 - 2 * residue)
   let cm = abs((heldp + heldn) / 2)
+  let cm_b = abs((heldbp + heldbn) / 2)
   let copy_cm = abs((legp + legn) / 2)
   let x_ua = xs[k] * 1e6
   let icm_ua = 0
@@ -169,21 +222,38 @@ while k < 18
   end
   let frame_err_na = ((heldp - heldn) / 2 - 2 * xs[k]) * 1e9
   echo $&k $&x_ua $&icm_ua $&frame_err_na >> mem_held.txt
-  if err > worst
-    let worst = err
+  let held_b_ua = residue * 2e6
+  let frame_err_b_na = ((heldbp - heldbn) / 2 - 2 * residue) * 1e9
+  echo $&k $&x_ua $&held_b_ua $&frame_err_b_na >> mem_residue.txt
+  if err > worst_a
+    let worst_a = err
+  end
+  if err_b > worst_b
+    let worst_b = err_b
   end
   if cm > worst_cm
     let worst_cm = cm
+  end
+  if cm_b > worst_cm
+    let worst_cm = cm_b
   end
   if copy_cm > worst_copy_cm
     let worst_copy_cm = copy_cm
   end
   let k = k + 1
 end
+let worst = worst_a
+if worst_b > worst
+  let worst = worst_b
+end
 let held_err_na = worst * 1e9
+let pins_err_na = worst_a * 1e9
+let residue_err_na = worst_b * 1e9
 let held_cm_na = worst_cm * 1e9
 let copy_cm_ua = worst_copy_cm * 1e6
 echo "held_err_na = $&held_err_na"
+echo "pins_err_na = $&pins_err_na"
+echo "residue_err_na = $&residue_err_na"
 echo "held_cm_na = $&held_cm_na"
 echo "copy_cm_ua = $&copy_cm_ua"
 
@@ -195,16 +265,16 @@ let copy_gain = (copyp[16] - copyp[0] - copyn[16] + copyn[0]) / (4 * 16u)
 let copy_gain_err_pct = (copy_gain - 1) * 100
 echo "copy_gain_err_pct = $&copy_gain_err_pct"
 
-* supply current of A over the second frame (x = 0, one sample and one hold)
-meas tran supply avg i(vdda) from=0.4u to=0.8u
+* supply current of A over the second frame (x = 0, two samples and one hold)
+meas tran supply avg i(vdda) from=0.6u to=1.2u
 let cell_current_ua = supply * 1e6
 echo "cell_current_ua = $&cell_current_ua"
 
-* switch overdrive in the 52 uA case, at the end of A's sample
-meas tran vs avg v(s_a) from=7.78u to=7.79u
-meas tran vg avg v(xa.gp) from=7.78u to=7.79u
-meas tran vtg avg v(thr_g) from=7.78u to=7.79u
-meas tran vts avg v(thr_s) from=7.78u to=7.79u
+* switch overdrive in the 52 uA case, at the end of A's sample of the pins
+meas tran vs avg v(s_a) from=11.58u to=11.59u
+meas tran vg avg v(xa.gp) from=11.58u to=11.59u
+meas tran vtg avg v(thr_g) from=11.58u to=11.59u
+meas tran vts avg v(thr_s) from=11.58u to=11.59u
 let sw_ov_mv = (vs - vg - vtg + vts) * 1000
 echo "sw_ov_mv = $&sw_ov_mv"
 .endc
