@@ -51,17 +51,18 @@ rcmplo cmp_lo_src cmp_lo 300
 * twice-residue with its own stand-in, and B's outputs sit in its dump in cycle 0. A keeps tracking
 * from cycle 2 into cycle 0, as a resting cell does in the converter. Both cells track from the
 * operating point, as they do in the converter's reset, so that no memory gate starts floating.
-* The holding cell's outputs move onto the other cell 2 ns after the swap, the converter's steering.
+* The holding cell's outputs move onto the other cell together with the stand-in, as the converter
+* steers them with the MDAC window.
 vsa s_a_src vss pulse({vdd} 0 200n 1n 1n 204n 600n)
 vsba sb_a_src vss pulse(0 {vdd} 200n 1n 1n 204n 600n)
-vdrva drv_a_src vss pulse(0 {vdd} 202n 1n 1n 199n 600n)
-vdrvba drvb_a_src vss pulse({vdd} 0 202n 1n 1n 199n 600n)
+vdrva drv_a_src vss pulse(0 {vdd} 260n 1n 1n 141n 600n)
+vdrvba drvb_a_src vss pulse({vdd} 0 260n 1n 1n 141n 600n)
 vsb s_b_src s_b_run pulse(0 {vdd} 205n 1n 1n 194n 600n)
 vsbb sb_b_src sb_b_run pulse({vdd} 0 205n 1n 1n 194n 600n)
 vrstb s_b_run vss pulse({vdd} 0 190n 1n 1n 1 2)
 vrstbb sb_b_run vss pulse({-vdd} 0 190n 1n 1n 1 2)
-vdrvb drv_b_src vss pulse(0 {vdd} 402n 1n 1n 199n 600n)
-vdrvbb drvb_b_src vss pulse({vdd} 0 402n 1n 1n 199n 600n)
+vdrvb drv_b_src vss pulse(0 {vdd} 460n 1n 1n 141n 600n)
+vdrvbb drvb_b_src vss pulse({vdd} 0 460n 1n 1n 141n 600n)
 rsa s_a_src s_a 300
 rsba sb_a_src sb_a 300
 rdrva drv_a_src drv_a 300
@@ -108,39 +109,40 @@ vret vret vss 0.9
 
 * MDAC stand-in
 * The digit's current, -d FS per leg with thresholds at +/-4 uA on the held residue, goes into the
-* sampling cell from 50 ns after the swap to the swap that ends its sample, about when the converter's
-* MDAC window opens (42 ns at ff, 46 ns at tt, 52 ns at ss). Residues of exactly 4 uA take d = 0.
-imbp vss b_p pwl(0u 0u 1.45u 0u 1.451u 16u 1.602u 16u 1.603u 0u 2.05u 0u
-+ 2.051u 16u 2.202u 16u 2.203u 0u 2.65u 0u 2.651u 16u 2.802u 16u
-+ 2.803u 0u 3.25u 0u 3.251u 16u 3.402u 16u 3.403u 0u 3.85u 0u
-+ 3.851u 16u 4.002u 16u 4.003u 0u 4.45u 0u 4.451u 16u 4.602u 16u
-+ 4.603u 0u 8.05u 0u 8.051u -16u 8.202u -16u 8.203u 0u 8.65u 0u
-+ 8.651u -16u 8.802u -16u 8.803u 0u 9.25u 0u 9.251u -16u 9.402u -16u
-+ 9.403u 0u 9.85u 0u 9.851u -16u 10.002u -16u 10.003u 0u 10.45u 0u
-+ 10.451u -16u 10.602u -16u 10.603u 0u 11.05u 0u 11.051u -16u 11.202u -16u
-+ 11.203u 0u 11.65u 0u 11.651u -16u 11.802u -16u 11.803u 0u)
-imbn vss b_n pwl(0u 0u 1.45u 0u 1.451u -16u 1.602u -16u 1.603u 0u 2.05u 0u
-+ 2.051u -16u 2.202u -16u 2.203u 0u 2.65u 0u 2.651u -16u 2.802u -16u
-+ 2.803u 0u 3.25u 0u 3.251u -16u 3.402u -16u 3.403u 0u 3.85u 0u
-+ 3.851u -16u 4.002u -16u 4.003u 0u 4.45u 0u 4.451u -16u 4.602u -16u
-+ 4.603u 0u 8.05u 0u 8.051u 16u 8.202u 16u 8.203u 0u 8.65u 0u
-+ 8.651u 16u 8.802u 16u 8.803u 0u 9.25u 0u 9.251u 16u 9.402u 16u
-+ 9.403u 0u 9.85u 0u 9.851u 16u 10.002u 16u 10.003u 0u 10.45u 0u
-+ 10.451u 16u 10.602u 16u 10.603u 0u 11.05u 0u 11.051u 16u 11.202u 16u
-+ 11.203u 0u 11.65u 0u 11.651u 16u 11.802u 16u 11.803u 0u)
-imap vss a_p pwl(0u 0u 1.65u 0u 1.651u 16u 1.802u 16u 1.803u 0u 2.25u 0u
-+ 2.251u 16u 2.402u 16u 2.403u 0u 2.85u 0u 2.851u 16u 3.002u 16u
-+ 3.003u 0u 5.25u 0u 5.251u 16u 5.402u 16u 5.403u 0u 7.65u 0u
-+ 7.651u -16u 7.802u -16u 7.803u 0u 10.05u 0u 10.051u -16u 10.202u -16u
-+ 10.203u 0u 10.65u 0u 10.651u -16u 10.802u -16u 10.803u 0u 11.25u 0u
-+ 11.251u -16u 11.402u -16u 11.403u 0u 11.85u 0u 11.851u -16u 12.002u -16u
+* sampling cell from 60 ns after the swap to the swap that ends its sample. The converter's MDAC window
+* opens 42 ns after the swap at ff and 58 ns at ss, 1.62 V, 125 C, its latest, so the stand-in is late
+* at every corner. Residues of exactly 4 uA take d = 0.
+imbp vss b_p pwl(0u 0u 1.46u 0u 1.461u 16u 1.602u 16u 1.603u 0u 2.06u 0u
++ 2.061u 16u 2.202u 16u 2.203u 0u 2.66u 0u 2.661u 16u 2.802u 16u
++ 2.803u 0u 3.26u 0u 3.261u 16u 3.402u 16u 3.403u 0u 3.86u 0u
++ 3.861u 16u 4.002u 16u 4.003u 0u 4.46u 0u 4.461u 16u 4.602u 16u
++ 4.603u 0u 8.06u 0u 8.061u -16u 8.202u -16u 8.203u 0u 8.66u 0u
++ 8.661u -16u 8.802u -16u 8.803u 0u 9.26u 0u 9.261u -16u 9.402u -16u
++ 9.403u 0u 9.86u 0u 9.861u -16u 10.002u -16u 10.003u 0u 10.46u 0u
++ 10.461u -16u 10.602u -16u 10.603u 0u 11.06u 0u 11.061u -16u 11.202u -16u
++ 11.203u 0u 11.66u 0u 11.661u -16u 11.802u -16u 11.803u 0u)
+imbn vss b_n pwl(0u 0u 1.46u 0u 1.461u -16u 1.602u -16u 1.603u 0u 2.06u 0u
++ 2.061u -16u 2.202u -16u 2.203u 0u 2.66u 0u 2.661u -16u 2.802u -16u
++ 2.803u 0u 3.26u 0u 3.261u -16u 3.402u -16u 3.403u 0u 3.86u 0u
++ 3.861u -16u 4.002u -16u 4.003u 0u 4.46u 0u 4.461u -16u 4.602u -16u
++ 4.603u 0u 8.06u 0u 8.061u 16u 8.202u 16u 8.203u 0u 8.66u 0u
++ 8.661u 16u 8.802u 16u 8.803u 0u 9.26u 0u 9.261u 16u 9.402u 16u
++ 9.403u 0u 9.86u 0u 9.861u 16u 10.002u 16u 10.003u 0u 10.46u 0u
++ 10.461u 16u 10.602u 16u 10.603u 0u 11.06u 0u 11.061u 16u 11.202u 16u
++ 11.203u 0u 11.66u 0u 11.661u 16u 11.802u 16u 11.803u 0u)
+imap vss a_p pwl(0u 0u 1.66u 0u 1.661u 16u 1.802u 16u 1.803u 0u 2.26u 0u
++ 2.261u 16u 2.402u 16u 2.403u 0u 2.86u 0u 2.861u 16u 3.002u 16u
++ 3.003u 0u 5.26u 0u 5.261u 16u 5.402u 16u 5.403u 0u 7.66u 0u
++ 7.661u -16u 7.802u -16u 7.803u 0u 10.06u 0u 10.061u -16u 10.202u -16u
++ 10.203u 0u 10.66u 0u 10.661u -16u 10.802u -16u 10.803u 0u 11.26u 0u
++ 11.261u -16u 11.402u -16u 11.403u 0u 11.86u 0u 11.861u -16u 12.002u -16u
 + 12.003u 0u)
-iman vss a_n pwl(0u 0u 1.65u 0u 1.651u -16u 1.802u -16u 1.803u 0u 2.25u 0u
-+ 2.251u -16u 2.402u -16u 2.403u 0u 2.85u 0u 2.851u -16u 3.002u -16u
-+ 3.003u 0u 5.25u 0u 5.251u -16u 5.402u -16u 5.403u 0u 7.65u 0u
-+ 7.651u 16u 7.802u 16u 7.803u 0u 10.05u 0u 10.051u 16u 10.202u 16u
-+ 10.203u 0u 10.65u 0u 10.651u 16u 10.802u 16u 10.803u 0u 11.25u 0u
-+ 11.251u 16u 11.402u 16u 11.403u 0u 11.85u 0u 11.851u 16u 12.002u 16u
+iman vss a_n pwl(0u 0u 1.66u 0u 1.661u -16u 1.802u -16u 1.803u 0u 2.26u 0u
++ 2.261u -16u 2.402u -16u 2.403u 0u 2.86u 0u 2.861u -16u 3.002u -16u
++ 3.003u 0u 5.26u 0u 5.261u -16u 5.402u -16u 5.403u 0u 7.66u 0u
++ 7.661u 16u 7.802u 16u 7.803u 0u 10.06u 0u 10.061u 16u 10.202u 16u
++ 10.203u 0u 10.66u 0u 10.661u 16u 10.802u 16u 10.803u 0u 11.26u 0u
++ 11.261u 16u 11.402u 16u 11.403u 0u 11.86u 0u 11.861u 16u 12.002u 16u
 + 12.003u 0u)
 
 * switch threshold at the memory gate

@@ -216,6 +216,46 @@ Copy cascode out of saturation at low supply.
   -9.0 %, because the leg top at full scale is still above what two PMOS devices leave at 1.62 V. The
   thresholds at this crossing were not simulated (cmp runs at tt, ss and ff only).
 
+Sampling cell starved by the uncorrected residue.
+  The mem bench measured only cell A holding its sample of the pins. In the converter the sampling cell
+  of cycles 1 to 7 took twice the holding cell's residue from the swap on, while the MDAC's -d FS came
+  only when its window opened, 42 ns after the swap at ff and 57 ns at ss, 1.62 V, 125 C. Near full
+  scale one input diode then ran with almost no current, the CMFB output va moved by about 50 mV and
+  the input loops left regulation. With mem extended so that B holds A's twice-residue and the stand-in
+  arrives 50 ns after the swap, B's hold of +32 uA read 154.5 nA at ff, 81.6 nA at tt and 79.5 nA at ss,
+  1.62 V, 125 C on the extracted cell. The clock generator now keeps a holding cell's outputs in its own
+  dump until the MDAC window opens, and moves them onto the sampling cell within 0.12 ns of the MDAC
+  (clock generator's timing deck at tt, ss, ff and ss, 1.62 V, 125 C). The sampling cell then sees
+  nothing until the corrected residue, at most 16 uA a side. The dump takes only the difference of
+  the two outputs, which is near zero.
+
+Late residue step and the CMFB.
+  With the steering moved, B's hold of +32 uA still read 80 nA at ff (stand-in at 50 ns). The step
+  moves the two input diodes' gates by different amounts (48 and 16 uA), so their common mode shifts and
+  the CMFB takes a kick. The va node carried three 16/3 PMOS gates (1.2 pF) on an 8 uA diode, a pole
+  close to the CMFB crossover, and the kick was still decaying when the switch opened. The two memory
+  gates then drifted at different rates and the held currents differed by C dV/dt. The error grew with
+  the stand-in's delay (39, 62, 80 and 84 nA at 20, 35, 50 and 65 ns), and the drawn wiring on the
+  memory gates and on yp and yn (0.25 and 0.55 pF a node) made it 2.5 times the schematic's.
+
+  XCD, XCAP and XCAN are now 12/2.25, which puts the va pole well above the crossover, and the MIMs on
+  yp, yn and cm are their design values less the drawn wiring (XCYP and XCYN 14 um, XCCM 19 um). The
+  MIMs on kp, kn and the cascode gates went to 7 and 4 um, which took another 9 nA off the worst
+  crossing. mem with the stand-in at 60 ns, later than the MDAC window at every corner, reads at most
+  44.8 nA (ff, 1.62 V, 125 C) over tt, ss, ff and their twelve crossings of 1.62 and 1.98 V with -40
+  and 125 C on the redrawn and extracted cell (``signoff sim signoff/kokiva.toml mem``, one run each,
+  2026-12-24). The CMFB margin rose to 65.5, 69.4 and 63.7 degrees at tt, ss and ff, and memmatch
+  at ff gives an offset sigma of 0.285 uA against 0.28 uA with the 16/3 devices.
+
+  These were tried on the extracted cell at ff and not kept:
+
+  * Drain amplifiers of the cross mirror at four times their current and W/L: 88 nA against 80 nA.
+  * Ib of the input FVF at 24 uA in place of the fixed part of J: the gain error grew to 0.4 %.
+  * Sampling switches at twice their width: 43.6 nA, but the held output of the pins rose to 41.6 nA.
+  * XCCM at 16 um with the old CMFB devices: 53.5 nA, and the CMFB margin at ff fell to 52.7 degrees.
+  * XCD, XCAP and XCAN at 8/1.5: 9 nA at ff with the stand-in at 44 ns, but the offset sigma at ff rose
+    from 0.28 to 0.30 uA.
+
 Memory cell layout
 ------------------
 

@@ -83,10 +83,13 @@ cw_s_b s_b vss 5f   $ wire estimate
 cw_sb_b sb_b vss 5f   $ wire estimate
 
 * output steering
-xda1 phase_b_q vss vss vdd vdd drva_n sky130_fd_sc_hd__inv_1
-xda2 drva_n vss vss vdd vdd drv_a sky130_fd_sc_hd__inv_2   $ steering switch gates
-xda3 phase_b_q vss vss vdd vdd drvb_a sky130_fd_sc_hd__inv_2   $ steering switch gates
-xdb0 in_sel_q phase_a_q vss vss vdd vdd drive_b sky130_fd_sc_hd__and2b_1   $ B drives A only while A samples a residue
+* A holding cell's outputs stay in its dump until the MDAC window opens, and then move onto the sampling
+* cell together with the MDAC's -d FS. Twice a near-full-scale residue alone would starve one input
+* diode of the sampling cell for the 45 ns until the digit is latched, and its loops recover too slowly.
+xda0 window phase_b_q vss vss vdd vdd drive_a sky130_fd_sc_hd__and2_1   $ A drives B with the MDAC
+xda1 drive_a vss vss vdd vdd drvb_a sky130_fd_sc_hd__inv_2   $ steering switch gates
+xda2 drvb_a vss vss vdd vdd drv_a sky130_fd_sc_hd__inv_2   $ steering switch gates
+xdb0 in_sel_q window phase_a_q vss vss vdd vdd drive_b sky130_fd_sc_hd__and3b_1   $ B drives A only while A samples a residue
 xdb1 drive_b vss vss vdd vdd drvb_b sky130_fd_sc_hd__inv_2   $ steering switch gates
 xdb2 drvb_b vss vss vdd vdd drv_b sky130_fd_sc_hd__inv_2   $ steering switch gates
 cw_drv_a drv_a vss 5f   $ wire estimate
@@ -136,7 +139,8 @@ cw_strobe strobe vss 5f   $ wire estimate
 
 * MDAC digit latch and window
 xload ckd1 ckd2_n vss vss vdd vdd load sky130_fd_sc_hd__and2_1   $ MDAC latch enable
-xwin ck2 ckd2_nl vss vss vdd vdd window sky130_fd_sc_hd__nand2_1
+xwin ck2 ckd2_nl vss vss vdd vdd window sky130_fd_sc_hd__nand2_1   $ MDAC and output steering
+cw_window window vss 5f   $ wire estimate
 xtoa window dac_en_q phase_a_q vss vss vdd vdd toa sky130_fd_sc_hd__and3_1   $ MDAC steering gates
 xtob window dac_en_q phase_b_q vss vss vdd vdd tob sky130_fd_sc_hd__and3_1   $ MDAC steering gates
 cw_load load vss 5f   $ wire estimate

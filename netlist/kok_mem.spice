@@ -35,10 +35,10 @@ XCSN cm yn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58
 XCR1 cr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ reference, 8 uA
 XCR2 cm vcp cr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCN va cm vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 8 uA at the density of the cascode amplifier, so cm sits at VX
-XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCAP cap va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ adjusted part of J, 8 uA
+XCD va va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ small, so the va pole sits far above the CMFB crossover
+XCAP cap va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ adjusted part of J, 8 uA; 27 um2, offset sigma as at 16/3
 XCBP inp vcp cap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the input node from loading the CMFB output
-XCAN can va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ adjusted part of J, 8 uA
+XCAN can va vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ adjusted part of J, 8 uA; 27 um2, offset sigma as at 16/3
 XCBN inn vcp can vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the input node from loading the CMFB output
 
 * side p: input FVF
@@ -61,7 +61,7 @@ XAP kp dp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 
 XALP1 alp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XALP2 kp vcp alp vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKP qp kp dp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vgs keeps the amplifier load in saturation
-XCKP kp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
+XCKP kp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ dominant pole of the cascode loop, with about 0.2 pF of drawn wiring
 
 * side p: comparator copy, half of the memory current
 XM11P ep gp vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half a memory device, the same fingers and length
@@ -74,12 +74,12 @@ XQDP1 qsp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=16 ad=13.92 as=15.6
 XQDP2 qp gdp qsp qsp sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2 $ own well tied to its source and low density, so its gate stays above vss at ss -40 C
 XADP gdp qsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ weak inversion, its Vsg sets the main Vsd; 64 um2 because at ff 125 C the mains sit near triode and 4/1 was most of the gain variance
 XBDP gdp nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, 16 um2 so the amplifier's Vsg stays matched
-XCGDP gdp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCGDP gdp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ the drawn wiring adds about 0.3 pF
 XQOP1 qop qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 XQOP2 on gop qop qop sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2 $ same as the diode cascode
 XAOP gop qop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBOP gop nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCGOP gop vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
 * takes microseconds to recover, and the copy only needs about 1 %.
 XQCP1 qcp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ half output, 16 uA into the other copy, the mains' density
@@ -108,7 +108,7 @@ XAN kn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2 ad=4.06 as=4.06 pd=28.58 
 XALN1 aln ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter unit, 2 uA
 XALN2 kn vcp aln vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XKN qn kn dn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ low Vgs keeps the amplifier load in saturation
-XCKN kn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the cascode loop
+XCKN kn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ dominant pole of the cascode loop, with about 0.2 pF of drawn wiring
 
 * side n: comparator copy, half of the memory current
 XM11N en gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half a memory device, the same fingers and length
@@ -121,12 +121,12 @@ XQDN1 qsn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=16 ad=13.92 as=15.6
 XQDN2 qn gdn qsn qsn sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
 XADN gdn qsn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ weak inversion, its Vsg sets the main Vsd; 64 um2 because at ff 125 C the mains sit near triode and 4/1 was most of the gain variance
 XBDN gdn nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, 16 um2 so the amplifier's Vsg stays matched
-XCGDN gdn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCGDN gdn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XQON1 qon qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=3 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
 XQON2 op gon qon qon sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
 XAON gon qon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBON gon nl vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCGON gon vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * The copy's half output gets no drain amplifier: one rails when the leg swings past its range and
 * takes microseconds to recover, and the copy only needs about 1 %.
 XQCN1 qcn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ half output, 16 uA into the other copy, the mains' density
@@ -171,9 +171,12 @@ XZDN gdn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 XZON gon pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * compensation
-XCYP yp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCYN yn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The drawn wiring adds 0.2 to 0.55 pF to each compensation node. The MIMs on yp, yn and cm are their
+* design values less that wiring, and those on kp, kn and the cascode gates were cut as well, so a late
+* residue step settles in the extracted cell as fast as in the schematic.
+XCYP yp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCYN yn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCYD yd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ CMFB dominant pole; 22 um keeps the Icm step frame inside 60 nA at ss 1.62 V 125 C with the l = 3 PMOS mains
+XCCM cm vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ CMFB dominant pole, 1.0 pF with its wiring
 
 .ends

@@ -89,6 +89,8 @@ def check_order(figures, vdd):
          f["steer_first_ns"] > max(f["s_fall_ns"], f["s_fall2_ns"])),
         ("steering settles before the new s rises", f["steer_last_ns"] < f["s_rise_ns"]),
         ("non-overlap of 2 to 8 ns", 2.0 <= f["nonoverlap_ns"] <= 8.0),
+        ("a holding cell's outputs join the sampling cell within 2 ns of the MDAC window",
+         f["output_join_ns"] <= 2.0),
         ("s and sb edges within 0.3 ns", f["sb_skew_ns"] <= 0.3),
         ("MDAC leaves after the sampling switch has opened", f["mdac_off_ns"] > f["s_fall2_ns"]),
         ("clear ends before the strobe", f["clr_end_ns"] <= f["strobe_start_ns"]),

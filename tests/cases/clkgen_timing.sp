@@ -125,6 +125,7 @@ meas tran t2_sbb when v(sb_b)=$half rise=1 from=1250n
 meas tran t2_sa when v(s_a)=$half rise=1 from=1250n
 meas tran t2_sba when v(sb_a)=$half fall=1 from=1250n
 meas tran t2_drv when v(drv_b)=$half rise=1 from=1250n
+meas tran t2_drva when v(drv_a)=$half fall=1 from=1250n
 meas tran t2_csel when v(csel)=$half rise=1 from=1250n
 meas tran t2_mdac when v(tob)=$half fall=1 from=1250n
 meas tran t2_window when v(toa)=$half rise=1 from=1250n
@@ -179,20 +180,23 @@ let skew1 = abs(t1_sba - t1_sa)
 let skew2 = abs(t1_sbb - t1_sb)
 let skew3 = abs(t2_sbb - t2_sb)
 let skew4 = abs(t2_sba - t2_sa)
-let steer1 = t1_drv - t1
+let steer1 = t2_drva - t2
 let steer2 = t1_ina - t1
-let steer3 = t2_drv - t2
-let steer4 = t2_csel - t2
+let steer3 = t2_csel - t2
+let join1 = abs(t1_drv - t1_window)
+let join2 = abs(t2_drv - t2_window)
 let window1 = t1_window - t1
 let window2 = t2_window - t2
 compose nonoverlap values $&gap1 $&gap2
 compose skew values $&skew1 $&skew2 $&skew3 $&skew4
-compose steer values $&steer1 $&steer2 $&steer3 $&steer4
+compose steer values $&steer1 $&steer2 $&steer3
+compose join values $&join1 $&join2
 compose window values $&window1 $&window2
 let nonoverlap_ns = vecmin(nonoverlap) * 1e9
 let sb_skew_ns = vecmax(skew) * 1e9
 let steer_first_ns = vecmin(steer) * 1e9
 let steer_last_ns = vecmax(steer) * 1e9
+let output_join_ns = vecmax(join) * 1e9
 let mdac_off_ns = (t2_mdac - t2) * 1e9
 let clr_end_ns = (t1_clr - t1) * 1e9
 let strobe_start_ns = (t1_strobe - t1) * 1e9
@@ -210,7 +214,7 @@ let reset_steer_v = vecmax(reset_steer)
 let release_track_v = vecmin(release_track)
 let rest_track_v = vecmin(rest_track)
 let rest_steer_v = vecmax(rest_steer)
-foreach figure s_fall_ns s_fall2_ns s_rise_ns nonoverlap_ns sb_skew_ns steer_first_ns steer_last_ns mdac_off_ns clr_end_ns strobe_start_ns load_start_ns load_end_ns window_start_ns idd_ua reset_track_v reset_steer_v release_track_v rest_track_v rest_steer_v hold_b8_v
+foreach figure s_fall_ns s_fall2_ns s_rise_ns nonoverlap_ns sb_skew_ns steer_first_ns steer_last_ns output_join_ns mdac_off_ns clr_end_ns strobe_start_ns load_start_ns load_end_ns window_start_ns idd_ua reset_track_v reset_steer_v release_track_v rest_track_v rest_steer_v hold_b8_v
   print $figure
 end
 .endc
