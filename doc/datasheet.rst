@@ -175,12 +175,15 @@ Timing
 ------
 
 Every rising clock edge starts a swap, break before make. The sampling switches open within 1 ns of the
-edge, the steering and the comparator's cell select change on a clock delayed by about 2 ns, and the
-new sampling switch closes about 4 ns after the edge (non-overlap 3.0 ns at ff, 3.8 ns at tt and 6.0 ns
-at ss, from the clock generator's timing deck). The comparator's clear ends and its strobe starts about
-25 ns after the edge, the MDAC's digit latch is transparent until about 45 ns, and the MDAC then
-steers into the sampling cell until the next edge. The sequencer changes its requests and reads the
-latched digit on the falling edge.
+edge, the input steering, the comparator's cell select and the outputs of the cell that held until
+now change on a clock delayed by about 2 ns, and the new sampling switch closes about 4 ns after the
+edge (non-overlap 3.0 ns at ff, 3.8 ns at tt and 6.0 ns at ss, from the clock generator's timing deck).
+The comparator's clear ends and its strobe starts about 25 ns after the edge, and the MDAC's digit
+latch is transparent until the MDAC window opens, 46 ns after the edge at tt (42 ns at ff and 58 ns at
+ss, 1.62 V, 125 C). Then the MDAC's -d FS and the holding cell's outputs move onto the sampling cell
+together and stay there until the next edge. Until then the holding cell's outputs sit in its own
+dump, so the sampling cell never takes twice a residue without its correction. The sequencer changes
+its requests and reads the latched digit on the falling edge.
 
 Cell A does not sample the input at its switch edge. The switch and the memory gate (about 2 pF) form
 an RC, so a moving input is held as it was an aperture delay earlier. A tone on transistors puts the
@@ -314,7 +317,9 @@ NMOS at the bottom and PMOS at the top. Each device has its source strap below a
 across the middle on met2, and three met2 stubs rise from source, gate and drain to a channel of met3
 tracks above the row, one track a net, with a via only on the stub's own track. Nets used in more than
 one channel reach met4 spines on the right, and the ten MIM capacitors stand in a column beside them,
-each top plate joined to its spine on met5.
+each top plate joined to its spine on met5. The wiring adds 0.2 to 0.55 pF to each compensation node,
+so the MIMs on yp, yn and cm are their design values less that wiring, and those on kp, kn and the
+cross mirror's cascode gates are smaller than the schematic's first values.
 
 The memory devices of both sides (M1, M3, M10 and M11) form one common-centroid array of two-finger
 units in four rows, with a dummy of the array's own device at each row end. Every row holds each
@@ -339,7 +344,7 @@ mirrored against their partners about a vss shield, so common nets couple to bot
    * - Figure
      - Value
    * - size
-     - 301.2 x 395.2 um (119,037 um2)
+     - 298.9 x 391.2 um (116,952 um2)
    * - devices
      - 112 in the netlist (102 MOS, 10 MIM), 19 of them the power-down pulls, extracted as 436
        fingers, merged into 104 multi-finger transistors for simulation
@@ -348,26 +353,30 @@ mirrored against their partners about a vss shield, so common nets couple to bot
    * - LVS (netgen)
      - match
    * - wiring capacitance (C-only extraction, sum over nets)
-     - 13,381 fF (``signoff run signoff/kok_mem.toml``, 2026-12-23)
-   * - held output error, extracted, mem bench (limit 60 nA)
-     - 24.4 nA at tt, 32.3 nA at ss, 10.5 nA at ff (``signoff sim signoff/kokiva.toml mem``, one run a
-       corner, 2026-12-23, with the power-down pulls), 57.7 nA at ss, 1.62 V, 125 C, the worst crossing
+     - 13,073 fF (``signoff run signoff/kok_mem.toml``, 2026-12-24)
+   * - held output error, extracted, mem bench, both cells (limit 60 nA)
+     - 18.7 nA at tt, 34.1 nA at ss, 35.7 nA at ff, and at most 44.8 nA over the twelve crossings of
+       1.62 and 1.98 V with -40 and 125 C at tt, ss and ff (ff, 1.62 V, 125 C) (``signoff sim
+       signoff/kokiva.toml mem``, one run each, 2026-12-24)
    * - ports
      - vdd vss inp inn outp outn cpp cpn ibias s sb drv drvb pd pdb, labelled on met3
 
-The converter's benches run the extraction with its fingers merged (``make pex``). In the mem bench
-at tt its held output (I(outp) - I(outn))/2, averaged over the last 25 ns of each hold, stays within
-14 nA of 2x from -16 to +16 uA. The worst case is 29.9 nA, at x = +16 uA with a common-mode input
-of +4 uA.
+The converter's benches run the extraction with its fingers merged (``make pex``). The mem bench
+runs both cells in frames of three cycles. A samples the pins and holds into B, and B samples A's
+twice-residue with an ideal stand-in for the MDAC's -d FS, which arrives with A's outputs 60 ns after
+the swap, later than the converter's MDAC window at every corner, and then holds into A. At tt the held
+output (I(outp) - I(outn))/2, averaged over the last 25 ns of each hold, stays within 13.2 nA of 2x
+for A from -16 to +16 uA and within 5.4 nA for B from -32 to +32 uA. The worst case is 18.7 nA, A at
+x = +16 uA with a common-mode input of +4 uA.
 
 .. figure:: plot_held_error.png
-   :alt: Held-output error of the extracted kok_mem against x at tt, with the 60 nA limit
+   :alt: Held-output error of the extracted kok_mem against its held output at tt, both cells, with the 60 nA limit
    :width: 80 %
 
-   Held-output error of the extracted kok_mem at tt, one point a 400 ns frame, with the 60 nA
-   limit dashed. Run ``signoff sim signoff/kokiva.toml mem --corner tt`` on 2026-12-22 at revision
-   ab347cb, whose deck writes each frame's error to ``mem_held.txt``, drawn by ``tools/plots.py``
-   (``make plots``).
+   Held-output error of the extracted kok_mem at tt against the held output, one point for each cell
+   in each 600 ns frame, with the 60 nA limit dashed. Run ``signoff sim signoff/kokiva.toml mem
+   --corner tt`` on 2026-12-24, whose deck writes each frame's errors to ``mem_held.txt`` and
+   ``mem_residue.txt``, drawn by ``tools/plots.py`` (``make plots``).
 
 Sequencer layout
 ----------------

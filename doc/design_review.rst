@@ -339,3 +339,22 @@ clock generator's non-overlap window, and whether the CMFB loop stays closed in 
 deck of the tests asserts and releases reset 2 ns after clock edges at tt, ss and ff, and the sequencer
 testbench does the same in its reset case. The CMFB senses the input diodes' gates, which stay connected
 in hold, and ``stab`` measures its margin in both phases.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - A cell sampling twice a full-scale residue starved an input diode until the MDAC joined 45 ns
+       later, 155 nA off at ff.
+     - Holding outputs join with the MDAC, and a faster CMFB.
+     - ``mem`` on both cells, row ``held_output_crossings``.

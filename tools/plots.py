@@ -174,33 +174,43 @@ def plot_thresholds(found):
 
 
 # held output of the extracted cell
-def read_held():
-    folder = run_folder("mem", "tt")
-    rows = need(folder / "mem_held.txt").read_text().split("\n")
-    if rows[0].split() != ["frame", "x_ua", "icm_ua", "held_err_na"]:
-        raise PlotError(f"mem_held.txt: unexpected header {rows[0]!r}")
+def read_table(path, header):
+    rows = need(path).read_text().split("\n")
+    if rows[0].split() != header:
+        raise PlotError(f"{path.name}: unexpected header {rows[0]!r}")
     table = np.array([[float(field) for field in row.split()] for row in rows[1:] if row.strip()])
     if table.shape != (18, 4):
-        raise PlotError(f"mem_held.txt holds {len(table)} frames, expected 18")
+        raise PlotError(f"{path.name} holds {len(table)} frames, expected 18")
     return table
 
 
-def plot_held_error(table):
-    plain = table[table[:, 2] == 0]
-    shifted = table[table[:, 2] != 0]
+def read_held():
+    folder = run_folder("mem", "tt")
+    pins = read_table(folder / "mem_held.txt", ["frame", "x_ua", "icm_ua", "held_err_na"])
+    residue = read_table(folder / "mem_residue.txt", ["frame", "x_ua", "held_ua", "held_err_na"])
+    return pins, residue
+
+
+def plot_held_error(tables):
+    pins, residue = tables
+    plain = pins[pins[:, 2] == 0]
+    shifted = pins[pins[:, 2] != 0]
+    order = np.argsort(residue[:, 2])
 
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
-    axes.plot(plain[:, 1], plain[:, 3], "o-", markersize=4, linewidth=0.8, label="Icm = 0")
+    axes.plot(2 * plain[:, 1], plain[:, 3], "o-", markersize=4, linewidth=0.8, label="A, sample of the pins")
     for x, icm, error in shifted[:, 1:]:
-        axes.plot(x, error, "s", color="C1", label=f"Icm = {icm:+g} uA")
+        axes.plot(2 * x, error, "s", color="C1", label=f"A, Icm = {icm:+g} uA")
+    axes.plot(residue[order, 2], residue[order, 3], "^", markersize=4, color="C2",
+              label="B, sample of A's twice-residue")
     for limit in (-HELD_LIMIT_NA, HELD_LIMIT_NA):
         axes.axhline(limit, color="C3", linewidth=1, linestyle="--")
-    axes.set_xlabel("x (uA)")
-    axes.set_ylabel("held output - 2x (nA)")
+    axes.set_xlabel("held output (uA)")
+    axes.set_ylabel("held output - 2 x input (nA)")
     axes.set_title("kok_mem held-output error at tt, extracted cell, limit +/-60 nA", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    footer(figure, command("mem", "tt", 1) + ", mem_held.txt")
+    footer(figure, command("mem", "tt", 1) + ", mem_held.txt and mem_residue.txt")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "plot_held_error.png")
 
