@@ -237,7 +237,8 @@ gates above the supply on waking).
      - tt
      - ss
      - ff
-   * - sleep current from vdd (analog part and clock generator)
+   * - sleep current from vdd (analog part and clock generator, clock running; the kit's standard
+       cells without their own wiring capacitance, which would add to the clock generator's share)
      - 0.126 uA
      - 93 nA
      - 4.03 uA

@@ -85,7 +85,7 @@ The project's own rows, also judged by `signoff run`:
 | dnl_mc_worst (model, 100 converters) | at most 0.75 LSB | 0.50 | 0.63 | 0.35 | 0.57 / 0.63 / 0.63 | met |
 | dnl_mc_3sigma (model, 100 converters) | at most 0.75 LSB | 0.43 | 0.58 | 0.36 | 0.48 / 0.63 / 0.47 | met |
 | mc_missing_codes (model, 100 converters) | none | 0 | 0 | 0 | 0 / 0 / 0 | met |
-| sleep_current (transient after a conversion; ss printed) | at most 1 uA | 0.126 uA | 93 nA (wake testbench's reading); 0.100 uA in the sleep testbench run alone afterwards | | | met |
+| sleep_current (analog part and clock generator, clock running, kit cells without their own wiring capacitance; transient after a conversion; ss printed) | at most 1 uA | 0.126 uA | 93 nA (wake testbench's reading); 0.100 uA in the sleep testbench run alone afterwards | | | met |
 | sleep_current_hot (1.98 V, 125 C) | at most 10 uA | | | 4.03 uA | | met |
 | wake_time (every bias branch within 1 %) | at most 5 us | 1.9 us | 1.7 us | 1.3 us | | met |
 | wake_code (first code after a wake, held and stepped input) | at most 2 LSB | 0 LSB | 1 LSB | 0 LSB | | met |
