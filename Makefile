@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl flow layout pex gmid check test signoff convert crossings plots timed-plots yield clean
+.PHONY: all rtl flow layout pex gmid check test signoff convert crossings held-converter plots timed-plots yield clean
 
 all: rtl layout pex
 
@@ -59,6 +59,14 @@ convert: all
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# the memory cells' held output read at their pins in the whole converter, outside CI: at ff and at
+# ss, 1.62 V, 125 C, about 15 minutes each, with the table of every hold in each run's folder
+held-converter: all
+	@status=0; \
+	$(SIGNOFF) sim tools/heldconv.toml heldconv --corner ff -j 1 --out build/heldconv/ff || status=1; \
+	$(SIGNOFF) sim tools/heldconv.toml heldconv --corner ss --at temp=125 -j 1 --out build/heldconv/ss_1v62_125c || status=1; \
+	exit $$status
 
 # the datasheet's curves: the model at tt, mem at tt, cmp's mismatch samples at tt, ss and ff
 # (about 20 minutes), then doc/plot_*.png from their run folders. signoff sim exits 1 when a row

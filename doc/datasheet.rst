@@ -370,6 +370,12 @@ output (I(outp) - I(outn))/2, averaged over the last 25 ns of each hold, stays w
 for A from -16 to +16 uA and within 5.4 nA for B from -32 to +32 uA. The worst case is 18.7 nA, A at
 x = +16 uA with a common-mode input of +4 uA.
 
+``make held-converter`` reads the same figure in the whole converter on transistors, with a 0 V source
+in series with each signal pin of both cells, for x = +5.3, -15.6 and +15.6 uA. Every hold in cycles 1
+to 7 is compared with twice what reached the same cell at the end of its sample (B's hold of cycle 8
+goes to its dump and is not read). At ff it reads at most 14.3 nA and at ss, 1.62 V, 125 C at most
+21.4 nA, over 21 holds each (one run each at revision 46cee7a, 2026-12-24).
+
 .. figure:: plot_held_error.png
    :alt: Held-output error of the extracted kok_mem against its held output at tt, both cells, with the 60 nA limit
    :width: 80 %
