@@ -147,15 +147,53 @@ def held_control(frames):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def held_phases():
+    """Switch phases for one case a frame: A samples the pins in the first half and holds into B in the
+    second, whose outputs stay in its dump. A's outputs join B with the MDAC stand-in, as the clock
+    generator steers them with the MDAC window."""
+    period = f"{FRAME_S * 1e9:g}n"
+    steer = f"{MDAC_FROM_S * 1e9:g}n"
+    steer_width = f"{(MDAC_TO_S - MDAC_FROM_S) * 1e9 - 1:g}n"
+    return "\n".join([
+        "* phases",
+        f"vsa s_a_src vss pulse({{vdd}} 0 200n 1n 1n 204n {period})",
+        f"vsba sb_a_src vss pulse(0 {{vdd}} 200n 1n 1n 204n {period})",
+        f"vdrva drv_a_src vss pulse(0 {{vdd}} {steer} 1n 1n {steer_width} {period})",
+        f"vdrvba drvb_a_src vss pulse({{vdd}} 0 {steer} 1n 1n {steer_width} {period})",
+        f"vsb s_b_src s_b_run pulse(0 {{vdd}} 205n 1n 1n 194n {period})",
+        f"vsbb sb_b_src sb_b_run pulse({{vdd}} 0 205n 1n 1n 194n {period})",
+        "vrstb s_b_run vss pulse({vdd} 0 190n 1n 1n 1 2)",
+        "vrstbb sb_b_run vss pulse({-vdd} 0 190n 1n 1n 1 2)",
+        "vdrvb drv_b_src vss 0",
+        "vdrvbb drvb_b_src vss {vdd}",
+        "rsa s_a_src s_a 300", "rsba sb_a_src sb_a 300", "rdrva drv_a_src drv_a 300",
+        "rdrvba drvb_a_src drvb_a 300", "rsb s_b_src s_b 300", "rsbb sb_b_src sb_b 300",
+        "rdrvb drv_b_src drv_b 300", "rdrvbb drvb_b_src drvb_b 300",
+        "",
+        "* input steering",
+        f"vina ina_src vss pulse(0 {{vdd}} 3n 1n 1n 196n {period})",
+        f"vinab inab_src vss pulse({{vdd}} 0 3n 1n 1n 196n {period})",
+        "rina ina_src ina 300", "rinab inab_src inab 300",
+        "xsip mp ina a_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6",
+        "xsin mn ina a_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6",
+        "xsdp mp inab park vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6",
+        "xsdn mn inab park vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6",
+        "vpark park vss 0.46",
+        "",
+    ])
+
+
 def held_deck(header, netlist):
-    """mem's circuit up to its mirror model, with this bench's cases and measures."""
+    """mem's cells, loads and bias up to its phases, with this bench's frames, cases and measures.
+    mem runs frames of three cycles, so its phases are not taken."""
     text = body(ROOT / "benches/mem.sp", ROOT)
-    marker = text.find("* mirror model")
+    marker = text.find("* phases")
     if marker < 0:
-        raise MeasurementError("benches/mem.sp has no '* mirror model' section to cut at")
+        raise MeasurementError("benches/mem.sp has no '* phases' section to cut at")
     frames = held_frames()
     return ("* model: held output of kok_mem against its input, one case a frame\n" + header
-            + f".include {netlist}\n" + text[:marker] + held_sources(frames) + held_control(frames))
+            + f".include {netlist}\n" + text[:marker] + held_phases() + held_sources(frames)
+            + held_control(frames))
 
 
 def fit_cell(log):
