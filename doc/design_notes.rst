@@ -244,7 +244,8 @@ Late residue step and the CMFB.
   crossing. mem with the stand-in at 60 ns, later than the MDAC window at every corner, reads at most
   44.8 nA (ff, 1.62 V, 125 C) over tt, ss, ff and their twelve crossings of 1.62 and 1.98 V with -40
   and 125 C on the redrawn and extracted cell (``signoff sim signoff/kokiva.toml mem``, one run each,
-  2026-12-24). The CMFB margin rose to 65.5, 69.4 and 63.7 degrees at tt, ss and ff, and memmatch
+  2026-12-24). The schematic reads at most 39.7 nA over the same fifteen runs (ss, 1.98 V, 125 C), so
+  25 % of the limit is left for extraction at every one of them. The CMFB margin rose to 65.5, 69.4 and 63.7 degrees at tt, ss and ff, and memmatch
   at ff gives an offset sigma of 0.285 uA against 0.28 uA with the 16/3 devices.
 
   These were tried on the extracted cell at ff and not kept:

@@ -122,10 +122,14 @@ timer and its clock gates, from 0.023 mW.
 `make crossings` (revision 9e4f5c4, kok_mem extracted) ran mem, cmp, mdac and the clock generator's
 edge-order deck at six crossings of the ranges (`doc/crossings.rst`), and every run passed. That
 revision still had the bias sources at l = 8, which the start-up bench then ruled out. On the final
-cell only mem was rerun at the crossings (`signoff sim tools/crossings.toml mem`, revision 666882c):
-the extracted cell reads at most 57.1 nA (ss, 1.62 V, 125 C), within the 60 nA row, and the schematic
-at most 47.9 nA (ff, 1.62 V, 125 C), above the 45 nA that would leave 25 % for extraction, which stays
-in the pending list.
+cell, mem now runs in CI at the twelve crossings of 1.62 and 1.98 V with -40 and 125 C at tt, ss and
+ff (own row held_output_crossings). Both cells are measured there, B holding A's twice-residue with
+the MDAC stand-in 60 ns after the swap, later than the converter's MDAC window at every corner. One run
+of each at revision 46cee7a read at most 44.8 nA on the extracted cell (ff, 1.62 V, 125 C) and 39.7 nA
+on the schematic (ss, 1.98 V, 125 C), which leaves 25 % of the limit for extraction. `make
+held-converter` reads every hold of both cells at their pins in the whole converter: at most 14.3 nA
+at ff and 21.4 nA at ss, 1.62 V, 125 C (revision 46cee7a, one run each, datasheet, Memory cell
+layout).
 
 The memory cell was re-biased for matching after a split of its variance by device
 (`tools/varsplit.py`, design notes "Where the gain and offset spread comes from" and "Re-bias for
@@ -170,7 +174,8 @@ the process, supply, temperature and passive ranges (writes `doc/crossings.rst`)
 the model, mem and cmp testbenches and draws the datasheet's curves, `make yield` runs 1,000 model
 converters a corner from the model bench's own mismatch samples (writes `doc/yield.rst`), `make
 timed-plots` runs the wake testbench at tt and the flow and draws the datasheet's wake diagram and
-timed-mode power curve, and `make flow` routes the sequencer alone. `make layout` and `make pex` draw kok_mem and extract it, and `make test` runs them
+timed-mode power curve, `make held-converter` reads the memory cells' held output at their pins in
+the whole converter at ff and at ss, 1.62 V, 125 C, and `make flow` routes the sequencer alone. `make layout` and `make pex` draw kok_mem and extract it, and `make test` runs them
 first.
 
 All of them need the tools installed on this kind of machine: ngspice 45 with XSPICE and `ivlng`, Icarus
@@ -253,12 +258,13 @@ its start and was not compared at 1e-4.
 | `model/` | `kokiva_model.sv`, the real-number model around the unchanged sequencer, and its stimulus testbench |
 | `flow/` | the sequencer's ORFS design files (sky130hd) and `run.py`, which routes it and prints its slack, violations and power |
 | `benches/` | ngspice decks: conv, mem, memmatch, cmp, mdac, topshift, stab, startup, overrange, aperture, and the model's noise deck |
-| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling on branch currents, over-range recovery, aperture delay, DNL, INL and SNDR; the drivers of the command testbenches conv, cmp, stab, topshift, startup, aperture, model and logic |
+| `python/kokiva/` | measurement code: codes and steering margins, thresholds, start-up settling on branch currents, over-range recovery, aperture delay, DNL, INL and SNDR; the drivers of the command testbenches conv, cmp, stab, topshift, startup, aperture, model, logic and heldconv |
 | `tools/merge_fingers.py` | merges the extracted cell's fingers into multi-finger transistors (`make pex`) |
 | `tools/gmid.py` | generator of the gm/ID tables in `doc/gmid/` (ngspice DC sweeps of the kit's models) |
 | `tools/varsplit.py` | the memory cell's gain and offset variance split by device, from threshold sensitivities at tt, ss and ff |
 | `tools/yield.py` | generator of `doc/yield.rst` and `doc/plot_yield.png`, the DNL yield of 1,000 model converters a corner (`make yield`) |
 | `tools/crossings.py` | generator of `doc/crossings.rst`, with the crossing corners in `tools/crossings.toml` |
+| `tools/heldconv.toml` | configuration of the converter-level held-output testbench (`make held-converter`) |
 | `tools/plots.py` | generator of the datasheet's curves `doc/plot_*.png` from the runs of `make plots` in `build/plots/` |
 | `signoff/` | configurations (`kokiva.toml` for the converter, `kok_mem.toml` for the drawn cell), locked limits, pending list |
 | `tests/` | pytest tests, `cases/` (own test inputs, decks and logic testbenches), `faults/` (planted bugs) |
