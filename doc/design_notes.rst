@@ -245,8 +245,11 @@ Late residue step and the CMFB.
   44.8 nA (ff, 1.62 V, 125 C) over tt, ss, ff and their twelve crossings of 1.62 and 1.98 V with -40
   and 125 C on the redrawn and extracted cell (``signoff sim signoff/kokiva.toml mem``, one run each,
   2026-12-24). The schematic reads at most 39.7 nA over the same fifteen runs (ss, 1.98 V, 125 C), so
-  25 % of the limit is left for extraction at every one of them. The CMFB margin rose to 65.5, 69.4 and 63.7 degrees at tt, ss and ff, and memmatch
-  at ff gives an offset sigma of 0.285 uA against 0.28 uA with the 16/3 devices.
+  25 % of the limit is left for extraction at every one of them. The CMFB margin rose to 65.6, 69.5
+  and 63.7 degrees at tt, ss and ff (stab). On the old extraction with only the new sizes patched in,
+  so that every device kept its mismatch draw, memmatch at ff gave an offset sigma of 0.285 uA
+  against 0.28 uA and the same gain sigma (0.224 %). The redrawn cell's devices are numbered anew and
+  draw other values, which moved the gain sigma at ff to 0.296 % (pending list, mem_gain_match).
 
   These were tried on the extracted cell at ff and not kept:
 
@@ -737,6 +740,13 @@ Noise of one sample over its budget.
 
 Converter and benches
 ---------------------
+
+Model's held-output deck took mem's phases.
+  The model bench built its held-output deck from mem's circuit up to the mirror model, so it took
+  mem's switch phases as well. When mem went to frames of three cycles (600 ns) its 400 ns cases no
+  longer met A's switch edges, the deck found no switch edge and conv failed at every corner in the
+  clean-clone run of 46cee7a. The deck now cuts mem at its phases and writes its own, with A's
+  outputs joining B with the MDAC stand-in as the clock generator now steers them.
 
 Sequencer image not found in a checkout with capitals.
   In a clone under a folder named with capitals, the clock generator's edge-order test read no edges,
