@@ -74,8 +74,8 @@ The comparator pair decides each digit on the holding cell's copy, at +4 uA (thr
 (thr_lo) referred to x. Each threshold may lie from 2.5 to 5.5 uA and from -5.5 to -2.5 uA. The cmp
 bench finds a threshold by bisection in 62 nA steps, once with the other cell's residue on either side
 of it, and reports the one farther from nominal. Over 30 mismatch samples a corner, mean +/- 3 sigma
-of thr_hi spans 3.22..4.49 uA at tt, 3.05..4.81 uA at ss and 3.11..4.03 uA at ff, and that of thr_lo
-spans -5.00..-3.19, -5.23..-3.12 and -4.54..-2.97 uA (clean-clone run of revision 666882c). The
+of thr_hi spans 3.06..4.80 uA at tt, 2.90..5.06 uA at ss and 2.91..4.33 uA at ff, and that of thr_lo
+spans -4.82..-3.35, -5.06..-3.33 and -4.34..-3.12 uA (clean-clone run of revision 7eed176). The
 figure below is from an earlier run, before the memory cell was re-biased.
 
 .. figure:: plot_thresholds.png
@@ -95,7 +95,7 @@ The memory cell is a mirror, so its devices' mismatch is not cancelled. Each cel
 an output offset of its own, and the model converter takes both, with the comparator thresholds, from
 fixed-seed mismatch samples that the model bench runs at its own corner. The figures below are mean
 +/- 3 sigma of 30 samples of the extracted cell (memmatch in the clean-clone run of revision
-666882c, 2026-12-23). Both rows are still missed, and the design notes give the split of
+7eed176, 2026-12-24). Both rows are still missed, and the design notes give the split of
 the variance by device and the attempts.
 
 .. list-table::
@@ -108,14 +108,14 @@ the variance by device and the attempts.
      - ff
    * - cell gain error
      - +/-0.6 %
-     - -0.85..1.00 %
-     - -1.02..1.13 %
-     - -0.79..1.01 %
+     - -1.03..1.02 %
+     - -1.22..1.15 %
+     - -0.84..0.93 %
    * - cell output offset
      - +/-1.0 uA
-     - -0.85..1.02 uA
-     - -1.04..1.24 uA
-     - -0.70..0.82 uA
+     - -0.83..1.22 uA
+     - -1.01..1.49 uA
+     - -0.67..0.98 uA
 
 The DNL yield is the share of model converters that keep every code with DNL within 0.75 LSB. Over
 1,000 converters a corner (``make yield``) it is 100 % at tt, 99.8 % at ss (2 converters over 0.75 LSB, none missing a code) and 100 % at ff,
@@ -240,10 +240,10 @@ gates above the supply on waking).
    * - sleep current from vdd (analog part and clock generator, clock running; the kit's standard
        cells without their own wiring capacitance, which would add to the clock generator's share)
      - 0.126 uA
-     - 93 nA
+     - 0.100 uA
      - 4.03 uA
    * - wake time, every bias branch within 1 % of its value at the end of the wake wait
-     - 1.9 us
+     - 1.7 us
      - 1.7 us
      - 1.3 us
    * - first code after a wake, held input and input stepped during sleep
@@ -251,18 +251,16 @@ gates above the supply on waking).
      - 1 LSB
      - 0 LSB
    * - charge drawn by a wake above the sleep current
-     - 5.05 nC
-     - 4.96 nC
-     - 5.38 nC
+     - 5.07 nC
+     - 4.97 nC
+     - 5.39 nC
    * - timed-mode power at interval = 19, analog part and clock generator
      - 9.1 uW
      - 8.0 uW
      - 18.4 uW
 
-Figures from the clean-clone run of 6a84d2e (``.ci/run``, 2026-12-23). The sleep current at tt and ff
-is the sleep testbench's and at ss the wake testbench's own reading, because that run had no row at ss
-for the sleep testbench (the sleep testbench alone at ss read 0.100 uA afterwards, ``signoff sim
-signoff/kokiva.toml sleep --corner ss``). Every other figure is the wake testbench's.
+Figures from the clean-clone run of 7eed176 (``.ci/run``, 2026-12-24). The sleep current is the sleep
+testbench's at each corner, and every other figure is the wake testbench's.
 
 The sequencer itself draws 3.65 uW asleep and 3.76 uW on average at interval = 19 (the routed
 netlist in a gate-level timed-mode run, the larger of the flow's two Liberty corners), so timed mode at

@@ -35,83 +35,83 @@ The Kokiva datasheet (in `doc/`) describes its operation, transfer, timing and p
 ## Results
 
 Every figure below comes from one `make test` on a clean clone (`.ci/run` with an empty HOME, revision
-6a84d2e, 74 minutes of wall time) unless its line names another run. That run ended in SIGNOFF FAIL:
-the startup testbench at ff read 168 168 168 127 for 168, its last frame off, and gave no settling time,
-so startup and startup_converts have no value at ff. Every other failure was on the pending list. It
-was the digit latch's flip inside a long time step (design notes, Last start-up frame off at ff), and
-startup now runs at chgtol 1e-16: at ff it reads 0.8 us and 168 in every frame, and at tt and ss 0.8 us and 168 as before (`signoff sim
-signoff/kokiva.toml startup`, one run a corner, 2026-12-23). The whole `.ci/run` was not repeated after
-that change. kok_mem is simulated from its
-drawn layout, extracted by Magic (C only) with its fingers merged (`make pex`), in every testbench;
-kok_cmp, kok_mdac, kok_bias and kok_clkgen are simulated from their schematics with estimated wire
-loads. The previous column gives the clean-clone run of 666882c, before the sleep mode (tt / ss /
-ff). Commits after 6a84d2e change the documents, the pending list, one printed row at ss and the startup testbench's chgtol. Rows that
-are not met stand in `signoff/pending` with their reason.
+7eed176, 129 minutes of wall time) unless its line names another run. That run ended in SIGNOFF PASS
+for kok_mem and SIGNOFF OPEN for kokiva, with every failure on the pending list. For its first 40
+minutes it shared the machine with a second clean-clone run, which was then stopped, so its times are
+long. Later commits change only the documents. kok_mem is simulated from its drawn layout, extracted
+by Magic (C only) with its fingers merged (`make pex`), in every testbench; kok_cmp, kok_mdac, kok_bias
+and kok_clkgen are simulated from their schematics with estimated wire loads. The previous column
+gives the clean-clone run of 6a84d2e (tt / ss / ff), before the holding cell's outputs moved to the
+MDAC window and the CMFB was made faster, with startup at chgtol 1e-16 from its reruns. Rows that are
+not met stand in `signoff/pending` with their reason.
 
-| Row | Limit | tt | ss | ff | Before (666882c) | Status |
+| Row | Limit | tt | ss | ff | Before (6a84d2e) | Status |
 |---|---|---|---|---|---|---|
 | codes_typical (16 DC inputs) | at most 2 LSB | 1 LSB |  |  | 1 LSB | met |
 | codes (16 DC inputs) | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB / 1 LSB / 1 LSB | met |
-| held_output (extracted) | at most 60 nA | 24.4 nA | 32.3 nA | 10.5 nA | 23.6 nA / 31.1 nA / 12.3 nA | met |
-| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA |  | worst 5.23 (bounds 2.84..5.23 over the corners) |  | 3.22..4.49 / 3.05..4.81 / 3.11..4.03 | met |
-| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA |  | worst -5.32 (bounds -5.32..-3.00 over the corners) |  | -5.00..-3.19 / -5.23..-3.12 / -4.54..-2.97 | met |
-| top_shift at -40 C / 125 C | at most 125 nA | 30.2 / 36.4 nA | 52.2 / 47.1 nA | 32.7 / 29.3 nA | 31.2, 35.6 / 52.8, 44.7 / 33.0, 29.9 nA | met |
-| power (1.8 V, 27 C) | at most 2.5 mW | 1.436 mW |  |  | 1.44 mW | met |
-| cmfb_phase_margin | at least 45 deg | 60.9 | 65.1 | 58.6 | 61.2 / 65.2 / 58.9 | met |
-| regulation_phase_margin | at least 45 deg | 49.2 | 52.2 | 47.9 | 49.7 / 52.4 / 47.9 | met |
-| startup (10 us ramp, judged on branch currents) | at most 5 us | 0.8 us | 0.8 us | no value; 0.8 us at chgtol 1e-16 (see above) | 0.8 us / 0.8 us / 0.8 us | missed at ff in the clean-clone run, met in the rerun |
-| dnl (model) | at most 0.75 LSB | 0.03 | 0.03 | 0.03 | 0.03 / 0.03 / 0.03 | met |
+| held_output (extracted, both cells) | at most 60 nA | 18.7 nA | 34.1 nA | 35.7 nA | 24.4 nA / 32.3 nA / 10.5 nA (cell A only) | met |
+| threshold_high, mean +/- 3 sigma | 2.5 to 5.5 uA | 3.06..4.80 | 2.90..5.06 | 2.91..4.33 | bounds 2.84..5.23 over the corners | met |
+| threshold_low, mean +/- 3 sigma | -5.5 to -2.5 uA | -4.82..-3.35 | -5.06..-3.33 | -4.34..-3.12 | bounds -5.32..-3.00 over the corners | met |
+| top_shift at -40 C / 125 C | at most 125 nA | 34.3 / 37.4 nA | 26.9 / 32.9 nA | 34.0 / 36.5 nA | 30.2, 36.4 / 52.2, 47.1 / 32.7, 29.3 nA | met |
+| power (1.8 V, 27 C) | at most 2.5 mW | 1.436 mW |  |  | 1.436 mW | met |
+| cmfb_phase_margin | at least 45 deg | 65.6 | 69.5 | 63.7 | 60.9 / 65.1 / 58.6 | met |
+| regulation_phase_margin | at least 45 deg | 48.2 | 51.7 | 47.9 | 49.2 / 52.2 / 47.9 | met |
+| startup (10 us ramp, judged on branch currents) | at most 5 us | 0.6 us | 0.8 us | 0.6 us | 0.8 us / 0.8 us / 0.8 us | met |
+| dnl (model) | at most 0.75 LSB | 0.03 | 0.03 | 0.06 | 0.03 / 0.03 / 0.03 | met |
 | missing_codes (model) | none | 0 | 0 | 0 | 0 / 0 / 0 | met |
-| sndr (model, noise estimated from .noise) | at least 44 dB | 47.4 dB | 47.8 dB | 47.5 dB | 47.5 dB / 47.8 dB / 47.6 dB | met |
+| sndr (model, noise estimated from .noise) | at least 44 dB | 47.3 dB | 47.8 dB | 47.4 dB | 47.4 dB / 47.8 dB / 47.5 dB | met |
 | model_agreement (conv) | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB / 1 LSB / 1 LSB | met |
-| sndr_stretch, inl_stretch (model) | 47 dB, 0.5 LSB | 47.4 dB, 0.08 | 47.8 dB, 0.12 | 47.5 dB, 0.03 | 47.5 dB, 0.08 / 47.8 dB, 0.11 / 47.6 dB, 0.03 | met (stretch) |
+| sndr_stretch, inl_stretch (model) | 47 dB, 0.5 LSB | 47.3 dB, 0.06 | 47.8 dB, 0.08 | 47.4 dB, 0.14 | 47.4 dB, 0.08 / 47.8 dB, 0.12 / 47.5 dB, 0.03 | met (stretch) |
 | logic_bench, logic_reset (Icarus) | no failure, no unknown output | 0, 0 |  |  | 0, 0 | met |
-| setup_slack, hold_slack (routed, ss and ff Liberty, 5 % derate) | at least 0 ns | 35.3 ns, 0.12 ns |  |  | 36.0 ns, 0.12 ns | met |
+| setup_slack, hold_slack (routed, ss and ff Liberty, 5 % derate) | at least 0 ns | 35.3 ns, 0.12 ns |  |  | 35.3 ns, 0.12 ns | met |
 | route_violations | none | 0 |  |  | 0 | met |
 
 The project's own rows, also judged by `signoff run`:
 
-| Row | Limit | tt | ss | ff | Before (666882c) | Status |
+| Row | Limit | tt | ss | ff | Before (6a84d2e) | Status |
 |---|---|---|---|---|---|---|
-| startup_converts | at most 2 LSB | 0 | 0 | no value; 0 at chgtol 1e-16 (see above) | 0 / 1 / 1 | missed at ff in the clean-clone run, met in the rerun |
+| held_output_crossings (extracted, both cells, 1.62 and 1.98 V at -40 and 125 C) | at most 60 nA | 18.8 .. 35.6 nA | 23.7 .. 40.5 nA | 12.7 .. 44.8 nA | new row | met |
+| startup_converts | at most 2 LSB | 0 | 0 | 0 | 0 / 0 / 0 | met |
 | aperture_code_error (tone on transistors) | at most 2 LSB | 1 | 1 | 1 | 1 / 1 / 1 | met |
-| mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA |  | worst 1.33 uA at ss (bounds -1.21..1.33 over the corners) |  | -0.85..1.02 uA / -1.04..1.24 uA / -0.70..0.82 uA | missed |
-| mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % |  | worst -1.06 % at ss (bounds -1.06..0.83 over the corners) |  | -0.85..1.00 % / -1.02..1.13 % / -0.79..1.01 % | missed |
+| mem_offset, mean +/- 3 sigma | -1.0 to 1.0 uA | -0.83..1.22 uA | -1.01..1.49 uA | -0.67..0.98 uA | bounds -1.21..1.33 over the corners | missed at tt and ss |
+| mem_gain_match, mean +/- 3 sigma | -0.6 to 0.6 % | -1.03..1.02 % | -1.22..1.15 % | -0.84..0.93 % | bounds -1.06..0.83 over the corners | missed |
 | mdac_full_scale | -0.6 to 0.6 % | -0.05 % | -0.05 % | -0.07 % | -0.05 % / -0.05 % / -0.07 % | met |
-| bias_line_resistance (1.62 V) | at least 80 MOhm | 314 MOhm | 239 MOhm | 388 MOhm | 313 MOhm / 238 MOhm / 383 MOhm | met |
-| over_range | at most 2 LSB | 1 LSB | 1 LSB | 2 LSB | 1 LSB / 1 LSB / 2 LSB | met |
-| dnl_3sigma (model, both cells at 3 sigma, thresholds 1.5 uA off) | at most 0.75 LSB | 0.94 | 1.00 | 0.84 | 1.07 / 1.00 / 1.04 | missed |
-| missing_codes_3sigma (model) | none | 0 | 1 | 0 | 0 / 1 / 0 | missed at ss |
-| dnl_mc_worst (model, 100 converters) | at most 0.75 LSB | 0.50 | 0.63 | 0.35 | 0.57 / 0.63 / 0.63 | met |
-| dnl_mc_3sigma (model, 100 converters) | at most 0.75 LSB | 0.43 | 0.58 | 0.36 | 0.48 / 0.63 / 0.47 | met |
+| bias_line_resistance (1.62 V) | at least 80 MOhm | 314 MOhm | 239 MOhm | 388 MOhm | 314 MOhm / 239 MOhm / 388 MOhm | met |
+| over_range | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB / 1 LSB / 2 LSB | met |
+| dnl_3sigma (model, both cells at 3 sigma, thresholds 1.5 uA off) | at most 0.75 LSB | 1.10 | 1.00 | 0.87 | 0.94 / 1.00 / 0.84 | missed |
+| missing_codes_3sigma (model) | none | 0 | 2 | 0 | 0 / 1 / 0 | missed at ss |
+| dnl_mc_worst (model, 100 converters) | at most 0.75 LSB | 0.50 | 0.63 | 0.57 | 0.50 / 0.63 / 0.35 | met |
+| dnl_mc_3sigma (model, 100 converters) | at most 0.75 LSB | 0.51 | 0.63 | 0.43 | 0.43 / 0.58 / 0.36 | met |
 | mc_missing_codes (model, 100 converters) | none | 0 | 0 | 0 | 0 / 0 / 0 | met |
-| sleep_current (analog part and clock generator, clock running, kit cells without their own wiring capacitance; transient after a conversion; ss printed) | at most 1 uA | 0.126 uA | 93 nA (wake testbench's reading); 0.100 uA in the sleep testbench run alone afterwards | | | met |
-| sleep_current_hot (1.98 V, 125 C) | at most 10 uA | | | 4.03 uA | | met |
-| wake_time (every bias branch within 1 %) | at most 5 us | 1.9 us | 1.7 us | 1.3 us | | met |
-| wake_code (first code after a wake, held and stepped input) | at most 2 LSB | 0 LSB | 1 LSB | 0 LSB | | met |
-| timed_power (analog part and clock generator, interval 19) | at most 20 uW | 9.1 uW | | | | met |
-| sequencer_sleep_power (flow, gate-level timed-mode activity) | at most 5 uW | 3.65 uW | | | | met |
-| netlist_logic (routed netlist in the logic testbenches) | none | 0 | | | | met |
+| sleep_current (analog part and clock generator, clock running, kit cells without their own wiring capacitance; transient after a conversion; ss printed) | at most 1 uA | 0.126 uA | 0.100 uA | | 0.126 uA / 93 nA (wake testbench's reading) | met |
+| sleep_current_hot (1.98 V, 125 C) | at most 10 uA | | | 4.03 uA | 4.03 uA | met |
+| wake_time (every bias branch within 1 %) | at most 5 us | 1.7 us | 1.7 us | 1.3 us | 1.9 us / 1.7 us / 1.3 us | met |
+| wake_code (first code after a wake, held and stepped input) | at most 2 LSB | 0 LSB | 1 LSB | 0 LSB | 0 / 1 / 0 LSB | met |
+| timed_power (analog part and clock generator, interval 19) | at most 20 uW | 9.1 uW | | | 9.1 uW | met |
+| sequencer_sleep_power (flow, gate-level timed-mode activity) | at most 5 uW | 3.65 uW | | | 3.65 uW | met |
+| netlist_logic (routed netlist in the logic testbenches) | none | 0 | | | 0 | met |
 
-The model's mismatch rows now draw their cells and comparator thresholds from the model bench's own
-40 fixed-seed operating-point samples at the corner (cell gain sigma 0.29, 0.34 and 0.25 %, offset
-sigma 0.37, 0.45 and 0.30 uA at tt, ss and ff in this run). The comparator samples cover the static
-path (legs and preamps), not the StrongARM latch's own offset.
+The model's mismatch rows draw their cells and comparator thresholds from the model bench's own 40
+fixed-seed operating-point samples at the corner (cell gain sigma 0.33, 0.38 and 0.27 %, offset sigma
+0.35, 0.42 and 0.28 uA at tt, ss and ff in this run). The comparator samples cover the static path
+(legs and preamps), not the StrongARM latch's own offset. The redrawn cell's extracted devices are
+numbered anew, so every mismatch sample draws other values than before (design notes, Late residue
+step and the CMFB).
 
 `signoff run signoff/kok_mem.toml` judges the drawn cell alone: zero DRC errors in KLayout and Magic,
-an LVS match (112 devices, 15 ports), 13.4 pF of wiring, held_output on the extracted cell, and the planted
-layout fault caught by LVS. It ended in SIGNOFF PASS in the same run. The layout script now prints
+an LVS match (112 devices, 15 ports), 13.1 pF of wiring, held_output on the extracted cell, and the
+planted layout fault caught by LVS. It ended in SIGNOFF PASS in the same run. The layout script prints
 and checks the first and second moments of each matched array. The planted faults of kokiva.toml
 are caught (the cross-mirror slip by dnl, the memory-area slip by dnl_mc_3sigma, the MDAC
 compensation slip by regulation_phase_margin, the logic slip by logic_bench, the reference pin's
-missing power-down pull by sleep_current), except the memory
-cell's compensation slip, which stays a listed miss.
+missing power-down pull by sleep_current), except the memory cell's compensation slip, which stays a
+listed miss.
 
-The sixteen conv inputs sit at code centres from 8 to 248 and read 9, 25, 41, 56, 72 ... 199, 215,
-231, 248 at tt, so the converter's gain error is about -0.8 %, most of it the bench reference's
+The sixteen conv inputs sit at code centres from 8 to 248 and read 9, 25, 41, 56, 72 ... 200, 215,
+231, 247 at tt, so the converter's gain error is about -0.8 %, most of it the bench reference's
 20 MOhm. The model at the same inputs, with the full scale that the mdac deck measures on the same
 reference, agrees within 1 LSB at every corner. The model's figures use a noise of one sample
-estimated from `.noise` (27 to 32 nA rms at the three corners, over the architecture's
+estimated from `.noise` (28 to 33 nA rms at the three corners, over the architecture's
 25 nA and listed), not a transient noise simulation.
 
 The power goal is the transistor power at tt plus the routed sequencer's power from the flow:
@@ -195,29 +195,31 @@ off: it ends in SIGNOFF OPEN while the rows in the pending list are unmet.
 
 ## Benches and CPU time
 
-| Bench | Runs a landing | Wall time a run, clean-clone run of 6a84d2e | Plan's budget a run |
+| Bench | Runs a landing | Wall time a run, clean-clone run of 7eed176 | Plan's budget a run |
 |---|---|---|---|
-| conv (with the model's block decks) | 3 corners | 22 to 23 min | 12 min |
-| aperture | 3 corners | 20 to 22 min | none |
-| mem | 3 corners | 48 to 54 s | 2 min |
-| memmatch | 30 samples at 3 corners | 5 to 9 s a sample | none |
-| cmp | 30 samples at 3 corners | 23 to 32 s a sample | 20 s |
-| mdac | 3 corners, and at 1.62 V | 2 s | none |
-| topshift | 3 corners at -40 and 125 C | 17 to 20 min | 10 min |
-| stab | 3 corners, again under two planted faults | 1.7 min | 30 s |
-| startup (command bench, branch currents) | 3 corners | 8.7 to 8.8 min (13.5 to 18 min at chgtol 1e-16, in runs after it) | 3 min |
-| overrange | 3 corners | 5.8 to 6.7 min | none |
-| model (40 mismatch samples, 100 converters) | 3 corners, again under the mirror and area slips | 4.9 to 5.6 min | 4 min (6 min in the matching plan) |
-| logic | once, again under the planted logic slip | under 1 s | 5 min with flow |
-| flow | once | 2.5 min | 5 min with logic |
-| sleep (new) | tt and ff (ss from the next run), again under the planted sleep slip | 2.2 to 2.3 min | none |
-| wake (new, command bench, chgtol 1e-16) | 3 corners | 20 to 21 min | none |
+| conv (with the model's block decks) | 3 corners | 52 to 53 min | 12 min |
+| aperture | 3 corners | 23 to 27 min | none |
+| mem | 3 corners and 12 crossings | 1.3 to 5.1 min | 2 min |
+| memmatch | 30 samples at 3 corners | 5 to 11 s a sample | none |
+| cmp | 30 samples at 3 corners | 77 to 126 s a sample | 20 s |
+| mdac | 3 corners, and at 1.62 V | 3 s | none |
+| topshift | 3 corners at -40 and 125 C | 23 to 27 min | 10 min |
+| stab | 3 corners, again under two planted faults | 2.1 to 2.3 min | 30 s |
+| startup (command bench, branch currents) | 3 corners | 22 min | 3 min |
+| overrange | 3 corners | 7.1 to 8.0 min | none |
+| model (40 mismatch samples, 100 converters) | 3 corners, again under the mirror and area slips | 6.5 to 7.4 min | 4 min (6 min in the matching plan) |
+| logic | once, again under the planted logic slip | 2 s | 5 min with flow |
+| flow | once | 3.6 min | 5 min with logic |
+| sleep | tt, ss and ff, again under the planted sleep slip | 2.7 to 3.0 min | none |
+| wake (command bench, chgtol 1e-16) | 3 corners | 27 to 29 min | none |
 
 Each run is one ngspice thread (the model bench runs three transistor decks or Icarus runs at a
 time), so its time is close to its CPU time on a machine whose eight cores are all busy. The times
-are read from the file times of the run folders of the clean-clone run above, 74 minutes of wall
-time in all, so a run's time includes its waits for a core. conv, topshift, startup, cmp, stab and
-the model are over the plan's budgets, and aperture, which has none, is as long as conv. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and most of its
+run from each run's command file to its log's last write in the clean-clone run above, 129 minutes
+of wall time in all. For its first 40 minutes a second clean-clone run shared the cores, so the runs
+that started then (conv, cmp, topshift, mem at the corners) took up to twice their time in the run
+of 6a84d2e (conv 22 to 23 min, cmp 23 to 32 s a sample). conv, topshift, startup, cmp, stab, mem and
+the model are over the plan's budgets. conv carries the whole converter with the sequencer in d_cosim for 16 frames, and most of its
 time is the evaluation of the clock generator's standard cells at the clock edges, with trtol held at
 1 by ngspice because of the XSPICE devices. The options that were tried, and why none but reltol 1e-3
 was kept, are in the design notes (Converter benches at four times their CPU budget, Digit latch
