@@ -38,7 +38,7 @@ Every figure below comes from one `make test` on a clean clone (`.ci/run` with a
 7eed176, 129 minutes of wall time) unless its line names another run. That run ended in SIGNOFF PASS
 for kok_mem and SIGNOFF OPEN for kokiva, with every failure on the pending list. For its first 40
 minutes it shared the machine with a second clean-clone run, which was then stopped, so its times are
-long. Later commits change only the documents. kok_mem is simulated from its drawn layout, extracted
+long. Later commits change only the documents and a comment in `signoff/kokiva.toml`. kok_mem is simulated from its drawn layout, extracted
 by Magic (C only) with its fingers merged (`make pex`), in every testbench; kok_cmp, kok_mdac, kok_bias
 and kok_clkgen are simulated from their schematics with estimated wire loads. The previous column
 gives the clean-clone run of 6a84d2e (tt / ss / ff), before the holding cell's outputs moved to the
